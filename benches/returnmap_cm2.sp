@@ -1,0 +1,5 @@
+* CMFB2 loop, broken at its sense inputs: senp and senn are forced to x; the return is the output
+* common mode.
+.include benches/returnmap_env.inc
+Xdut sumn sump outp outn x x vcm cm1 cm1 vbp vbpc vbn vbnc vbnc2 vo1ref eqn eqbn aen vdd vddb 0 ota
+Vx x 0 0

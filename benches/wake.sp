@@ -1,0 +1,180 @@
+* wake: wake of the furrow-slew stage from enable to the first correct output, with the wake
+* sequencer (rtl/wake_seq.sv) co-simulated in Icarus (benches/wake_seq_cosim.inc; build its image
+* first with `make -f rtl/rtl.mk rtl`).
+*
+* Start states (deck parameter start, 0 to 8; signoff sets it from the row's `at`):
+*   start 0     from power-down: every internal node where the power-down pulls leave it.
+*   start 1..8  b = start - 1; bit 2 of b forces o1p, bit 1 o1n, bit 0 vsw (xst.xota.o1p, .o1n, .vsw):
+*               a 1 to vdd, a 0 to vss (start 1: all three at vss; start 8: all three at vdd).
+*               The forcing is done by kit switches driven by the bench (per node an sg13_lv NMOS to
+*               vss and an sg13_lv PMOS to vdd), held from t = 0 through power-down, bias_en, amp_en
+*               and hold, and released at trel, 2 ns after the phase-2 start at clock edge 5 (the
+*               edge at which hold falls): the first moment after hold falls at which eq is off
+*               (review R4; an .ic at t = 0 would be undone by the power-down pulls and by hold).
+*               The switches stay in the netlist, off, in every run (start 0 too): 9 to 10 fF on
+*               each o1 node and about 5 fF on vsw (their off capacitance, AC at typ), against the
+*               150 fF of Cb on vsw.
+* Timing: 8 MHz; clock edge k (k = 0, 1, ...) at E0 + k T, E0 = 10 ns, T = 125 ns. The stage's
+*   phases are env.inc's clkgen with t0 = E0: phase 2 from E_k + 0.2 ns to E_k + 58.3 ns, phase 1
+*   from E_k + 60.5 ns to E_k + 122.8 ns. The sequencer's clk rises with the phase-2 rise (0 to vdd,
+*   200 ps edges, through 500 Ohm). rst_n is low for the first 3 ns, then high (through 1 kOhm).
+*   en (through 1 kOhm, 200 ps edges) rises at ten: en_phase = 0, just after edge 0 (E0 + 1 ns);
+*   en_phase = 1, just before edge 1 (E1 - 1 ns) (review R7). In both cases the synchronizer takes en
+*   at edge 1, so bias_en rises at edge 2, amp_en and hold at edge 3, hold falls at edge 5 and ready
+*   rises at edge 8; only ten moves.
+*   Input: through 200 Ohm per side, vcm +- 0.15 V, +FS for the sample taken in the phase 1 of an
+*   even period, -FS for an odd one (it changes in the middle of each phase 2): every sample is a
+*   full-scale step (1.2 V differential at the output).
+*   Sample k (k = 1..8): taken at the end of the phase 1 of period k - 1, amplified in the phase 2
+*   of period k, held on the next stage's capacitors after ph2l falls (E_k + 57.4 ns), read at
+*   E_k + 58.2 ns, before ph2n falls: after ph2n both plates float, and the bottom-plate switch's
+*   own injection moves v(ldp)-v(topp) by up to 2.2 mV per side through the top plate's parasitic,
+*   a bench artifact (the held charge is fixed from ph2l's fall; the transfer bench's header has the
+*   numbers). Its target is 2 (vinp - vinn), read at the input pins at E_(k-1) + 121.5 ns (while
+*   ph1e is still closed, the input settled). Run: 1.075 us, max step 0.1 ns.
+* Start: in power-down the summing nodes, the outputs and the capacitor plates behind open switches
+*   float; ngspice's operating point (Newton, gmin and source stepping) fails on them at typ and its
+*   transient operating point sets the start state (the run's log says so).
+* The stage's vdd and vddb are their own sources; the bench's circuits (reference mirror, next stage,
+* the sequencer's output buffers) run from a separate bench supply vdde.
+* Prints:
+*   wake_ns   time from en's rise to the end of phase 2 (E_k + 58.4 ns) of the first sample k from
+*             which every sample to the end of the run (sample 8) is within 0.25 % of 1.2 V of its
+*             target. 9999 if the last sample is wrong, or if eq was not off at the release instant.
+*   o1p_rel, o1n_rel, vsw_rel   v(xst.xota.o1p), v(xst.xota.o1n), v(xst.xota.vsw) at trel, just
+*             before the forcing switches open (they show that the forcing held until release).
+*   eq_rel, hold_rel   the eq gate line and the hold pin at trel (both must be low).
+*   and one line per sample (held value, target, error) for the reader.
+.include benches/env.inc
+.include cells/sc2x.spice
+.include cells/furrow_slew.spice
+
+.param start=0 en_phase=0
+.param fs=0.15 T=125n E0=10n
+.param ten={E0 + 1n + en_phase*(T - 2n)}
+.param trel={E0 + 5*T + 2n}
+* forcing pattern: act = 1 for start >= 1; b = start - 1; bits of b
+.param act={min(start, 1)} b={max(start - 1, 0)}
+.param bo1p={floor(b/4)} bo1n={floor(b/2) - 2*floor(b/4)} bvsw={b - 2*floor(b/2)}
+.csparam T={T} E0={E0} ten={ten} trel={trel} vddc={vdd} start={start} en_phase={en_phase}
+
+Vdd vdd 0 {vdd}
+Vddb vddb 0 {vdd}
+Vdde vdde 0 {vdd}
+Xst vinp vinn outp outn vcm iref ph1 ph1e ph2 bias_en amp_en hold vdd vddb 0 furrow_slew
+Xref iref vdde 0 irefsrc
+Xvcm vcm 0 vcmsrc
+Xclk ph1 ph1e ph2 ph2n ph2l vdde 0 clkgen t0={E0}
+Xld outp outn ldp ldn topp topn ph2n ph2l vcm vdde 0 nextstage
+
+* ---- the wake sequencer and its inputs
+.include benches/wake_seq_cosim.inc
+Xseq clk rst_n en bias_en amp_en hold ready vdde 0 wake_seq_cosim
+Vclk ck 0 pulse(0 {vdd} {E0} 0.2n 0.2n 62.3n {T})
+Rclk ck clk 500
+Cclk clk 0 5f
+Vrst rs 0 pwl(0 0 3n 0 3.2n {vdd})
+Rrst rs rst_n 1k
+Ven ea 0 pwl(0 0 {ten - 0.1n} 0 {ten + 0.1n} {vdd})
+Ren ea en 1k
+
+* ---- input: +FS from E_j + 30 ns to E_(j+1) + 30 ns for even j, -FS for odd j (-FS before E0 + 30 ns)
+Vinp ia 0 pulse({vdd/2 - fs} {vdd/2 + fs} {E0 + 29.5n} 1n 1n {T - 1n} {2*T})
+Vinn ib 0 pulse({vdd/2 + fs} {vdd/2 - fs} {E0 + 29.5n} 1n 1n {T - 1n} {2*T})
+Rinp ia vinp 200
+Rinn ib vinn 200
+
+* ---- rail forcing of o1p, o1n, vsw (start 1..8), released at trel. Per node: an NMOS to vss, on
+* while the node's bit is 0, and a PMOS to vdd, on while it is 1; both off after trel and for start 0.
+* Sizes: strong enough against the ota's own drive of o1 (about 120 uA per side) and the eq gate
+* across o1p/o1n (about 1.5 kOhm) while hold is high, so the forced levels stay within ~0.1 V of the
+* rails; vsw meets only the restore PMOS (1/0.13) and the slow pull-up, so it gets half the width.
+XFno1p xst.xota.o1p gno1p 0 0 sg13_lv_nmos w=4u l=0.13u    $ o1p to vss: ~0.2 kOhm
+XFpo1p xst.xota.o1p gpo1p vdd vdd sg13_lv_pmos w=8u l=0.13u $ o1p to vdd: ~0.3 kOhm
+XFno1n xst.xota.o1n gno1n 0 0 sg13_lv_nmos w=4u l=0.13u    $ o1n to vss
+XFpo1n xst.xota.o1n gpo1n vdd vdd sg13_lv_pmos w=8u l=0.13u $ o1n to vdd
+XFnvsw xst.xota.vsw gnvsw 0 0 sg13_lv_nmos w=2u l=0.13u    $ vsw to vss: ~0.4 kOhm against the 1/0.13 restore
+XFpvsw xst.xota.vsw gpvsw vdd vdd sg13_lv_pmos w=4u l=0.13u $ vsw to vdd
+* gate drives: level until trel, then off within 0.2 ns, through 500 Ohm
+Vgno1p a1 0 pwl(0 {vdd*act*(1 - bo1p)} {trel} {vdd*act*(1 - bo1p)} {trel + 0.2n} 0)
+Vgpo1p a2 0 pwl(0 {vdd*(1 - act*bo1p)} {trel} {vdd*(1 - act*bo1p)} {trel + 0.2n} {vdd})
+Vgno1n a3 0 pwl(0 {vdd*act*(1 - bo1n)} {trel} {vdd*act*(1 - bo1n)} {trel + 0.2n} 0)
+Vgpo1n a4 0 pwl(0 {vdd*(1 - act*bo1n)} {trel} {vdd*(1 - act*bo1n)} {trel + 0.2n} {vdd})
+Vgnvsw a5 0 pwl(0 {vdd*act*(1 - bvsw)} {trel} {vdd*act*(1 - bvsw)} {trel + 0.2n} 0)
+Vgpvsw a6 0 pwl(0 {vdd*(1 - act*bvsw)} {trel} {vdd*(1 - act*bvsw)} {trel + 0.2n} {vdd})
+Rg1 a1 gno1p 500
+Rg2 a2 gpo1p 500
+Rg3 a3 gno1n 500
+Rg4 a4 gpo1n 500
+Rg5 a5 gnvsw 500
+Rg6 a6 gpvsw 500
+
+.save v(ldp) v(ldn) v(topp) v(topn) v(vinp) v(vinn) v(outp) v(outn) v(en) v(bias_en) v(amp_en)
+.save v(hold) v(ready) v(xst.eq) v(xst.xota.o1p) v(xst.xota.o1n) v(xst.xota.vsw) v(xst.xota.det)
+
+.control
+tran 0.1n 1.075u 0 0.1n
+let ld = v(ldp) - v(topp) - v(ldn) + v(topn)
+let vd = v(vinp) - v(vinn)
+let np = length(time)
+* a vector's value at time tq: linear interpolation between the two time points around it (no
+* measure that can fail)
+* values at the release instant, just before the forcing switches open
+let tq = trel
+let i1 = floor(np - mean(time ge tq)*np + 0.5)
+let fr = (tq - time[i1-1])/(time[i1] - time[i1-1])
+let x = v(xst.xota.o1p)
+let o1p_rel = x[i1-1] + (x[i1] - x[i1-1])*fr
+let x = v(xst.xota.o1n)
+let o1n_rel = x[i1-1] + (x[i1] - x[i1-1])*fr
+let x = v(xst.xota.vsw)
+let vsw_rel = x[i1-1] + (x[i1] - x[i1-1])*fr
+let x = v(xst.eq)
+let eq_rel = x[i1-1] + (x[i1] - x[i1-1])*fr
+let x = v(hold)
+let hold_rel = x[i1-1] + (x[i1] - x[i1-1])*fr
+* samples 1..8: held value against twice the sampled input
+let err = vector(9)*0
+let k = 1
+while k <= 8
+  let tq = E0 + k*T + 58.2n
+  let i1 = floor(np - mean(time ge tq)*np + 0.5)
+  let held = ld[i1-1] + (ld[i1] - ld[i1-1])*(tq - time[i1-1])/(time[i1] - time[i1-1])
+  let tq = E0 + (k - 1)*T + 121.5n
+  let i1 = floor(np - mean(time ge tq)*np + 0.5)
+  let vin = vd[i1-1] + (vd[i1] - vd[i1-1])*(tq - time[i1-1])/(time[i1] - time[i1-1])
+  let err[k] = abs(held - 2*vin)/1.2*100
+  let kk = k
+  let ee = err[k]
+  echo "sample $&kk: input $&vin V diff, held $&held V, target 2 x input, error $&ee %"
+  let k = k + 1
+end
+* first sample k0 from which every sample to sample 8 is within 0.25 %
+let k0 = 9
+let k = 8
+while k >= 1
+  if err[k] <= 0.25
+    if k0 = k + 1
+      let k0 = k
+    end
+  end
+  let k = k - 1
+end
+if k0 <= 8
+  let wake_ns = (E0 + k0*T + 58.4n - ten)*1e9
+else
+  echo "wake: sample 8, the last of the run, is not within 0.25 %: no wake"
+  let wake_ns = 9999
+end
+if eq_rel > 0.1*vddc
+  echo "wake: eq is not off at the release instant: the release is misplaced, no figure"
+  let wake_ns = 9999
+end
+if hold_rel > 0.1*vddc
+  echo "wake: hold is not low at the release instant: the release is misplaced, no figure"
+  let wake_ns = 9999
+end
+let first_sample = k0
+print start en_phase wake_ns first_sample o1p_rel o1n_rel vsw_rel eq_rel hold_rel
+.endc
+.end

@@ -1,0 +1,1 @@
+* empty header: the test cells carry their own level-1 models

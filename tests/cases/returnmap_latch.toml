@@ -1,0 +1,13 @@
+[[loop]]
+name = "latch"
+deck = "returnmap_latch.sp"
+source = "vx"
+ret = "v(xdut.a)"
+start = "-vdd/4"
+stop = "5*vdd/4"
+points = 241
+[[loop.split]]
+subckt = "rm_latch"
+node = "a"
+to = "a_brk"
+instances = ["xi1"]

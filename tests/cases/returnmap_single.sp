@@ -1,0 +1,4 @@
+* one-inverter loop broken at node a
+vdd vdd 0 1.2
+xdut vdd 0 rm_single
+vx xdut.a_brk 0 0

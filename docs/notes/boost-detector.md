@@ -1,0 +1,32 @@
+# Boost detector: resting tripped, then firing too weakly and too late
+
+Schematic, typ, bench settle (scratch copy with the normal run only, and the full deck), 2026-12-24.
+
+The detector (M29 to M33) compares the current of M30+M31 (gates o1p, o1n) with M times that of
+M29 (gate at the sensed o1 common mode). The o1 differential swing it must see is small in this
+port: the class-AB stage delivers the slewing current with about ±50 mV on each o1, while a
+full-scale static output already holds about ±12 to ±18 mV there (stage-2 gain ~16 to 25).
+
+1. **Tripped at rest.** M29's gate tied to vo1ref at DC; CMFB1 holds the o1 common mode 40 mV
+   away from vo1ref, which the weak-inversion detector reads as a full trip (det at 0.01 V).
+   Fix: o1cs, M29's gate, is refreshed to the o1 average by two switches on eq in every phase 1
+   and follows the common mode through 54 fF capacitors in phase 2; the ~9 MΩ tie to vo1ref only
+   sets DC.
+2. **Threshold eaten by DIBL.** With M = 2.2 and L = 0.13 µm, the drain voltages of M29 (~0.6 V)
+   and M30/M31 (det) differ; the resting det sat at 0.6 to 0.8 V and barely moved when slewing.
+   Fix: cascodes (gate vbnc) under both branches: det rests near 1 V and falls past 0.6 V at about
+   30 to 35 mV of o1 DM/2.
+3. **Too little swing through Cb.** det moved 0.3 V; through Cb that left vsw above 1.05 V and
+   the switches off: boosted and plain slew were equal. Fix: a PMOS common-source stage and an
+   inverter between det and Cb (both at a rail at rest, no static current), and M = 2.4 so the
+   resting det keeps clear of the stage's threshold (with M = 2.2 the static full-scale o1 swing
+   held the boost on through the whole phase). The output stage went to L = 0.25 µm for more
+   stage-2 gain (smaller static o1 swing).
+
+Result (bench settle, typ, schematic): the boost fires about 4.5 ns into phase 2 and is off
+17 ns into it (boost_off_ns = 17.1, budget 20); error_pct = 0.0023; but the slew over each output's
+window (vcm to vcm ± 0.2 V) is 82.5 and 87.1 V/µs against 66.2 and 62.8 V/µs with vsw held at
+vddb: boost_ratio_p = 1.25, boost_ratio_n = 1.39, against the project rows' 2.5. The boost comes
+after most of that window. The three attempts above are the rows' record; they stay in
+signoff/pending with this figure. Next: a faster detector (more current in M29..M31, within the
+5 % boost budget), or sensing at a node that swings more in slewing.
