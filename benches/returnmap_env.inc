@@ -5,10 +5,10 @@
 * p1e and p1 on, p2 off, so no external loop is closed and no capacitor plate floats), eq and hold
 * off, amp_en on. The loop decks add the
 * break of one loop each; the other loops stay closed. Not part of the IP.
-* 1 TOhm from every node to ground (.option rshunt): at cold, with a loop forced to a rail, some
+* 1 GOhm from every node to ground (.option rshunt): at cold, with a loop forced to a rail, some
 * internal nodes sit between two off devices; the shunt gives them a DC path and moves the
-* return map by less than its 5 mV hysteresis tolerance (a 10 MOhm node against 1 TOhm).
-.option rshunt=1e12
+* return map by about 1 % (a 10 MOhm node against 1 GOhm), far from changing its crossings.
+.option rshunt=1e9
 Vdd vdd 0 {vdd}
 Vddb vddb 0 {vdd}
 Xbias iref ben vbp vbpc vbn vbnc vbnc2 vcmi vo1ref vdd 0 bias

@@ -7,6 +7,10 @@
 * Prints: error_pct (worst polarity, % of 1.2 V), o1cm_peak_mv, boost_off_ns, slew_p_vus, slew_n_vus,
 * slew_plain_p_vus, slew_plain_n_vus, boost_ratio_p, boost_ratio_n.
 .include benches/env.inc
+* 1 GOhm from every node to ground (.option rshunt, a bench setting): with the stage powered down
+* or in phase 1, capacitor plates behind open switches float and the operating point fails at
+* slow_cold; the shunt moves a held 0.3 V sample by ~30 uV over 58 ns, 1 % of the row's margin.
+.option rshunt=1e9
 .include cells/sc2x.spice
 .include cells/furrow_slew.spice
 
@@ -67,14 +71,16 @@ Blo lvl 0 v={vdd/2-0.2}
 .save @n.xst.xota.xmw1.nsg13_lv_pmos[ids] @n.xst.xota.xmt.nsg13_lv_pmos[ids]
 
 .control
-* run "long": the amplify phases of samples 2 and 3 ten times longer (sample 2 read at 899.4 ns,
-* sample 3 at 1547.3 ns)
+* Each sample is read 0.5 ns after the next stage's early phase ph2l has fallen and before ph2n
+* falls (the bottom-plate switch opening would kick the floating pair, docs/notes/benches-cosim.md).
+* run "long": the amplify phases of samples 2 and 3 ten times longer (sample 2 read at 897.4 ns,
+* sample 3 at 1545.3 ns)
 alterparam stretch=10
 reset
 tran 0.1n 1.55u 0 0.1n
 let ld = v(ldp)-v(topp)-v(ldn)+v(topn)
-meas tran ref2 find ld at=899.4n
-meas tran ref3 find ld at=1547.3n
+meas tran ref2 find ld at=897.4n
+meas tran ref3 find ld at=1545.3n
 * run "plain": boost held off; period 3's amplify phase runs from 441.7 to 499.8 ns
 alterparam stretch=1
 alterparam plain=1
@@ -84,13 +90,13 @@ meas tran pp0 when v(outp)=v(lvm) rise=1 td=441.7n
 meas tran pp2 when v(outp)=v(lvh) rise=1 td=441.7n
 meas tran pn0 when v(outn)=v(lvm) fall=1 td=441.7n
 meas tran pn2 when v(outn)=v(lvl) fall=1 td=441.7n
-* run "normal": samples 2 and 3 read at 376.5 and 501.5 ns
+* run "normal": samples 2 and 3 read at 374.5 and 499.5 ns
 alterparam plain=0
 reset
 tran 0.1n 502n 0 0.1n
 let ld = v(ldp)-v(topp)-v(ldn)+v(topn)
-meas tran got2 find ld at=376.5n
-meas tran got3 find ld at=501.5n
+meas tran got2 find ld at=374.5n
+meas tran got3 find ld at=499.5n
 meas tran bp0 when v(outp)=v(lvm) rise=1 td=441.7n
 meas tran bp2 when v(outp)=v(lvh) rise=1 td=441.7n
 meas tran bn0 when v(outn)=v(lvm) fall=1 td=441.7n

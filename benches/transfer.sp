@@ -45,6 +45,10 @@
 *   and one line per sample (level, held value, target, error) and a straight-line fit of held
 *   against target (gain and offset), for the reader.
 .include benches/env.inc
+* 1 GOhm from every node to ground (.option rshunt, a bench setting): with the stage powered down
+* or in phase 1, capacitor plates behind open switches float and the operating point fails at
+* slow_cold; the shunt moves a held 0.3 V sample by ~30 uV over 58 ns, 1 % of the row's margin.
+.option rshunt=1e9
 .include cells/sc2x.spice
 .include cells/furrow_slew.spice
 .include benches/wake_seq_cosim.inc
@@ -87,8 +91,7 @@ Vinn ib 0 pwl(0 {vdd/2 + fs}
 Rinp ia vinp 200
 Rinn ib vinn 200
 
-.save v(ldp) v(ldn) v(topp) v(topn) v(vinp) v(vinn) v(outp) v(outn) v(ready) v(bias_en) v(amp_en)
-.save v(hold) i(Vdd) i(Vddb) i(Viref)
+.save v(ldp) v(ldn) v(topp) v(topn) v(vinp) v(vinn) v(ready) i(Vdd) i(Vddb) i(Viref)
 
 .control
 tran 0.1n 2.325u 0 0.1n

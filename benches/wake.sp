@@ -46,6 +46,10 @@
 *   eq_rel, hold_rel   the eq gate line and the hold pin at trel (both must be low).
 *   and one line per sample (held value, target, error) for the reader.
 .include benches/env.inc
+* 1 GOhm from every node to ground (.option rshunt, a bench setting): with the stage powered down
+* or in phase 1, capacitor plates behind open switches float and the operating point fails at
+* slow_cold; the shunt moves a held 0.3 V sample by ~30 uV over 58 ns, 1 % of the row's margin.
+.option rshunt=1e9
 .include cells/sc2x.spice
 .include cells/furrow_slew.spice
 
@@ -86,14 +90,15 @@ Rinn ib vinn 200
 
 * ---- rail forcing of o1p, o1n, vsw (start 1..8), released at trel. Per node: an NMOS to vss, on
 * while the node's bit is 0, and a PMOS to vdd, on while it is 1; both off after trel and for start 0.
-* Sizes: strong enough against the ota's own drive of o1 (about 120 uA per side) and the eq gate
-* across o1p/o1n (about 1.5 kOhm) while hold is high, so the forced levels stay within ~0.1 V of the
-* rails; vsw meets only the restore PMOS (1/0.13) and the slow pull-up, so it gets half the width.
-XFno1p xst.xota.o1p gno1p 0 0 sg13_lv_nmos w=4u l=0.13u    $ o1p to vss: ~0.2 kOhm
-XFpo1p xst.xota.o1p gpo1p vdd vdd sg13_lv_pmos w=8u l=0.13u $ o1p to vdd: ~0.3 kOhm
+* Sizes: strong against the ota's own drive of o1 (about 120 uA per side) and the eq gate across
+* o1p/o1n (1/0.13 NMOS and 2/0.13 PMOS) while hold is high: at release, at typ, the forced o1 levels
+* were within 67 mV of their rail in every start; vsw meets only the restore PMOS (1/0.13) and the
+* slow pull-up, so it gets half the width (within 0.3 mV of its rail at release).
+XFno1p xst.xota.o1p gno1p 0 0 sg13_lv_nmos w=4u l=0.13u    $ o1p to vss, 4x the eq NMOS
+XFpo1p xst.xota.o1p gpo1p vdd vdd sg13_lv_pmos w=8u l=0.13u $ o1p to vdd, 4x the eq PMOS
 XFno1n xst.xota.o1n gno1n 0 0 sg13_lv_nmos w=4u l=0.13u    $ o1n to vss
 XFpo1n xst.xota.o1n gpo1n vdd vdd sg13_lv_pmos w=8u l=0.13u $ o1n to vdd
-XFnvsw xst.xota.vsw gnvsw 0 0 sg13_lv_nmos w=2u l=0.13u    $ vsw to vss: ~0.4 kOhm against the 1/0.13 restore
+XFnvsw xst.xota.vsw gnvsw 0 0 sg13_lv_nmos w=2u l=0.13u    $ vsw to vss, 2x the restore PMOS
 XFpvsw xst.xota.vsw gpvsw vdd vdd sg13_lv_pmos w=4u l=0.13u $ vsw to vdd
 * gate drives: level until trel, then off within 0.2 ns, through 500 Ohm
 Vgno1p a1 0 pwl(0 {vdd*act*(1 - bo1p)} {trel} {vdd*act*(1 - bo1p)} {trel + 0.2n} 0)
@@ -109,8 +114,8 @@ Rg4 a4 gpo1n 500
 Rg5 a5 gnvsw 500
 Rg6 a6 gpvsw 500
 
-.save v(ldp) v(ldn) v(topp) v(topn) v(vinp) v(vinn) v(outp) v(outn) v(en) v(bias_en) v(amp_en)
-.save v(hold) v(ready) v(xst.eq) v(xst.xota.o1p) v(xst.xota.o1n) v(xst.xota.vsw) v(xst.xota.det)
+.save v(ldp) v(ldn) v(topp) v(topn) v(vinp) v(vinn) v(hold) v(xst.eq) v(xst.xota.o1p)
+.save v(xst.xota.o1n) v(xst.xota.vsw)
 
 .control
 tran 0.1n 1.075u 0 0.1n
@@ -118,8 +123,7 @@ let ld = v(ldp) - v(topp) - v(ldn) + v(topn)
 let vd = v(vinp) - v(vinn)
 let np = length(time)
 * a vector's value at time tq: linear interpolation between the two time points around it (no
-* measure that can fail)
-* values at the release instant, just before the forcing switches open
+* measure that can fail). First the values at the release instant, before the switches open.
 let tq = trel
 let i1 = floor(np - mean(time ge tq)*np + 0.5)
 let fr = (tq - time[i1-1])/(time[i1] - time[i1-1])

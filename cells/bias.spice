@@ -45,7 +45,7 @@ XMN4 vbnc vbnc vss vss sg13_lv_nmos w=0.3u l=1u              $ sized for x ~0.35
 XMbc1 vbnc enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * ---- vcmi: vdd - drop of a tail-like device - |Vgs| of an input-pair replica
-XMRt rt vss vdd vdd sg13_lv_pmos w=0.35u l=0.5u                 $ triode drop ~0.22 V at 10 uA (tail room)
+XMRt rt enb vdd vdd sg13_lv_pmos w=0.35u l=0.5u  $ triode drop ~0.22 V at 10 uA (tail room); off in power-down
 XMRi vcmi vcmi rt vdd sg13_lv_pmos w=10u l=0.25u              $ input-pair replica, 1 uA/um like XM1
 XMN5 vcmi vbn vss vss sg13_lv_nmos w=5u l=1u                  $ 10 uA
 XMbci vcmi enb vss vss sg13_lv_nmos w=0.5u l=0.13u

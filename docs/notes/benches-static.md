@@ -17,3 +17,18 @@
   0.3 V held level by about 4 uV, in proportion to it, so they add a gain error and no spur. The
   idle figure was the same with and without them (9.188 % and 9.187 % on one copy of the cells), so
   that run had reached the intended state through the fallback too.
+
+## The sfdr record read after the load's input switch opened
+- Seen: the first sfdr deck read the held sample 12.5 ns after ph2l fell, after ph2 had fallen
+  too, and gave 62.1 dBc at typ (third harmonic, bin 29). On the same run, outp - outn at the end of
+  the amplify phase and the capacitor voltage read between the fall of ph2l and the fall of ph2
+  both gave 74.3 dBc; the capacitor voltage stepped when the load's input switch opened.
+- Cause: that switch's charge injection kicks each floating plate pair by up to 0.2 V, by an amount
+  that depends on the level (at typ, one sample: -185 mV on the side at 0.31 V, +58 mV on the side
+  at 0.89 V). The top plate's parasitic capacitance, about 1% of 1 pF, turns that into a change of
+  about 2 mV in the capacitor voltage, while the top-plate charge, the sample that the next stage
+  transfers, does not change.
+- Fix: sfdr and offset read the capacitor voltage at 120.6 ns into the clock period, after ph2l
+  has fallen (its switch is off by 120.06 ns at fast and 120.21 ns at slow) and before ph2 falls
+  (the input switch starts to open at 121.02 ns at fast and 121.11 ns at slow_cold). At every corner
+  the value stays within 3 uV from 120.4 to 120.8 ns.
