@@ -46,6 +46,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from wrdata import read_columns  # noqa: E402
+
 HYST_ABS = 5e-3        # V, hysteresis tolerance floor
 HYST_REL = 0.01        # of the swing of f
 JUMP_ABS = 20e-3       # V, step of f that is re-swept
@@ -362,19 +365,7 @@ def grid(start, stop, points):
 def read_wrdata(path, points, expected_x=None, what="sweep"):
     """Two columns (x, f) of a wrdata file, checked: count, numbers, finite, x on its grid."""
     path = Path(path)
-    if not path.is_file():
-        raise ReturnMapError(f"{what}: wrdata file {path.name} is missing")
-    rows = []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        if not line.strip():
-            continue
-        words = line.split()
-        if len(words) != 2:
-            raise ReturnMapError(f"{what}: {path.name} line {number} has {len(words)} columns, not 2")
-        try:
-            rows.append([float(words[0]), float(words[1])])
-        except ValueError:
-            raise ReturnMapError(f"{what}: {path.name} line {number} is not numeric: {line.strip()!r}") from None
+    rows = read_columns(path, ReturnMapError, what)
     data = np.array(rows, dtype=float).reshape(-1, 2)
     if len(data) != points:
         raise ReturnMapError(f"{what}: {path.name} has {len(data)} points, not {points} (a short or garbled sweep)")

@@ -21,6 +21,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from wrdata import read_columns  # noqa: E402
+
 
 class SpectrumError(Exception):
     """A record that can't give an SFDR."""
@@ -29,19 +32,7 @@ class SpectrumError(Exception):
 def read_record(path):
     """(time, value) arrays of a two-column wrdata file, checked."""
     path = Path(path)
-    if not path.is_file():
-        raise SpectrumError(f"{path}: no such file")
-    rows = []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        if not line.strip():
-            continue
-        words = line.split()
-        if len(words) != 2:
-            raise SpectrumError(f"{path} line {number}: {len(words)} columns, not 2 (time, value)")
-        try:
-            rows.append((float(words[0]), float(words[1])))
-        except ValueError:
-            raise SpectrumError(f"{path} line {number}: not numeric: {line.strip()!r}") from None
+    rows = read_columns(path, SpectrumError, str(path))
     if len(rows) < 2:
         raise SpectrumError(f"{path}: {len(rows)} rows, too few for a record")
     data = np.array(rows)
