@@ -13,9 +13,14 @@ LOOPS.toml holds one [[loop]] table per loop (name, deck, source, ret, start, st
 optional params table and [[loop.split]] tables); see the module's LOOP_KEYS and SPLIT_KEYS.
 Paths in it are relative to the current folder (the project's root under signoff).
 
-For each loop that runs cleanly, stdout gets one line `crossings = N  (loop ...; split ...; x A..B V,
-P points up and down)`. A loop fails (message on stderr, exit 1) on an ngspice error or
-non-convergence, a garbled sweep, hysteresis, a jump in f, or different crossing counts up and down.
+For each loop that runs, stdout gets one line `crossings = N  (loop ...; split ...; x A..B V,
+P points up and down)`, N being the loop's DC states. A loop whose sweeps show another state than
+its crossings (hysteresis, a jump in f, a re-sweep that finds another state, or different crossing
+counts up and down) fails as a figure: N is then at least 2 (the crossings of the up sweep, or 2
+if that is more) and the parenthesis and stderr say what was found; the run itself is sound, so
+this alone leaves the exit status at 0 and the figure fails the one-state row. A loop that can't be
+measured (an ngspice error or non-convergence, a garbled or missing sweep, a jump check that can't
+decide) has no figure: message on stderr, exit 1.
 
 Criteria (the constants below):
 - hysteresis: at some x the up and down sweeps differ by more than max(5 mV, 1% of the swing of f),
@@ -470,6 +475,7 @@ class Loop:
     def __init__(self, spec, workdir, header, netlist_path, netlist_text):
         self.spec, self.workdir, self.header = spec, workdir, header
         self.name = spec["name"]
+        self.findings = []
         deck = Path(spec["deck"])
         if not deck.is_file():
             raise ReturnMapError(f"loop {self.name}: deck {spec['deck']} not found "
@@ -514,8 +520,8 @@ class Loop:
             if not pending:
                 return problems
             if len(pending) > FINE_MAX_INTERVALS:
-                return problems + [f"jump check: {len(pending)} steep intervals at level {level}, "
-                                   f"more than {FINE_MAX_INTERVALS}; use more points"]
+                raise ReturnMapError(f"loop {self.name}: jump check: {len(pending)} steep intervals at "
+                                     f"level {level}, more than {FINE_MAX_INTERVALS}; use more points")
             results = self.run([(a, b, FINE_POINTS) for a, b, _, _ in pending], f"fine{level}")
             found = []
             for (a, b, fa, fb), data in zip(pending, results):
@@ -535,7 +541,8 @@ class Loop:
         return problems
 
     def measure(self):
-        """The crossings of the up sweep, or raise with every problem found."""
+        """The loop's DC states: the crossings of the up sweep, or at least 2 where the sweeps show
+        another state (self.findings then lists it); raise where the loop can't be measured."""
         s = self.spec
         n = s["points"]
         up, down = self.run([(s["start"], s["stop"], n), (s["stop"], s["start"], n)], "sweep")
@@ -550,8 +557,9 @@ class Loop:
         n_up, n_down = count_crossings(f_up - x), count_crossings(f_down - down[::-1, 0])
         if n_up != n_down:
             problems.append(f"crossings differ: {n_up} up, {n_down} down")
+        self.findings = problems
         if problems:
-            raise ReturnMapError(f"loop {self.name}: " + "; ".join(problems))
+            return max(n_up, n_down, 2)
         return n_up
 
     def describe(self):
@@ -618,7 +626,12 @@ def main(argv=None):
             status = fail(str(error))
             print(f"loop {spec['name']} failed: no crossings figure (see stderr)", flush=True)
             continue
-        print(f"crossings = {crossings}  ({loop.describe()})", flush=True)
+        if loop.findings:
+            found = "; ".join(loop.findings)
+            print(f"returnmap: loop {loop.name}: another DC state: {found}", file=sys.stderr, flush=True)
+            print(f"crossings = {crossings}  ({loop.describe()}; another DC state: {found})", flush=True)
+        else:
+            print(f"crossings = {crossings}  ({loop.describe()})", flush=True)
     return status
 
 

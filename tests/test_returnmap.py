@@ -75,9 +75,12 @@ def test_steep_continuous_return_is_no_jump(tmp_path):
 
 
 def test_hidden_latch_fails_on_hysteresis(tmp_path):
+    # The loop's figure fails the one-state row (2 states), and the run itself is sound (exit 0).
     done = run(CASES / "returnmap_hidden.toml", tmp_path, "--vdd", "1.2")
-    assert done.returncode == 1
-    assert figures(done.stdout) == []
+    assert done.returncode == 0, done.stderr
+    states = [int(line.split()[2]) for line in figures(done.stdout)]
+    assert len(states) == 1 and states[0] >= 2, done.stdout
+    assert "another DC state" in done.stdout
     assert "loop hidden" in done.stderr and "hysteresis" in done.stderr
     # Rising, the latch holds q high past the inverter's switching point; falling, it holds q low:
     # the up sweep reads the higher return there (a swapped up/down would read the lower).
@@ -89,8 +92,9 @@ def test_hidden_latch_fails_on_hysteresis(tmp_path):
 
 def test_discontinuous_return_fails_on_jump(tmp_path):
     done = run(CASES / "returnmap_jump.toml", tmp_path, "--vdd", "1.2")
-    assert done.returncode == 1
-    assert figures(done.stdout) == []
+    assert done.returncode == 0, done.stderr
+    states = [int(line.split()[2]) for line in figures(done.stdout)]
+    assert len(states) == 1 and states[0] >= 2, done.stdout
     assert "loop jump" in done.stderr and "jump: f steps by 800.0 mV" in done.stderr
     assert "0.6137" in done.stderr and "hysteresis" not in done.stderr
 
@@ -232,8 +236,8 @@ def test_judge_takes_a_huge_continuous_slope(monkeypatch):
 
 def test_judge_finds_a_step(monkeypatch):
     loop, runs = _fake_loop(monkeypatch, lambda x: np.where(x > 0.6137, 1.0, 0.2))
-    with pytest.raises(returnmap.ReturnMapError, match=r"loop fake: jump: f steps by 800\.0 mV"):
-        loop.measure()
+    assert loop.measure() == 3                           # the up sweep's crossings: 0.2, 0.6137, 1.0 V
+    assert any(re.match(r"jump: f steps by 800\.0 mV", found) for found in loop.findings), loop.findings
     assert runs == ["sweep", "fine1", "fine2", "fine3", "fine4"]
 
 
@@ -241,16 +245,17 @@ def test_judge_finds_hysteresis_and_its_direction(monkeypatch):
     # Up: the flip at 0.9 V; down: at 0.3 V. Between them the up sweep reads low, the down sweep high.
     loop, _ = _fake_loop(monkeypatch, lambda x: np.where(x > 0.9137, 1.2, 0.0),
                          lambda x: np.where(x > 0.3137, 1.2, 0.0))
-    with pytest.raises(returnmap.ReturnMapError, match=r"hysteresis: .* \(up f = 0 V, down f = 1\.2 V"):
-        loop.measure()
+    assert loop.measure() >= 2
+    assert any(re.match(r"hysteresis: .* \(up f = 0 V, down f = 1\.2 V", found) for found in loop.findings), \
+        loop.findings
 
 
 def test_judge_needs_equal_counts_up_and_down(monkeypatch):
     # The sweeps differ by 2 mV only (no hysteresis, no jump), but the up sweep crosses the diagonal
     # at 0.2 V and the down sweep stays 1 mV above it.
     loop, _ = _fake_loop(monkeypatch, lambda x: x + 0.001 - 0.002 * (x > 0.2137), lambda x: x + 0.001)
-    with pytest.raises(returnmap.ReturnMapError, match=r"loop fake: crossings differ: 1 up, 0 down$"):
-        loop.measure()
+    assert loop.measure() == 2
+    assert loop.findings == ["crossings differ: 1 up, 0 down"]
 
 
 def test_tolerances_follow_the_swing():

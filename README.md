@@ -57,7 +57,7 @@ Figures below come from the first whole `signoff run signoff/furrow-slew.toml` o
 | sfdr (≥ 62 dBc, typ) | sfdr | 74.3 dBc | — | met |
 | pd_current (≤ 2 µA, fast, 85 C) | pd | 0.016 µA | 0.67 µA (fast, 85 C) | met |
 | active_power (≤ 2.6 mW) | transfer | 1.18 mW | — | met |
-| single_state: crossings of each loop (= 1) | returnmap | 1 | 1 at slow_cold (`signoff sim`, after the rshunt change) | met at every corner run |
+| single_state: crossings of each loop (= 1) | returnmap | 1 | 1 at every corner | met; the planted fault (Cb shorted) makes it 2 at slow |
 | boost_ratio_p/n, project rows: boosted over plain slew (≥ 2.5) | settle | 1.25 / 1.39 | 1.00 (slow, slow_cold: the boost does not fire) | **unmet**, pending |
 | offset_sigma, stretch (≤ 3 mV) | offset, 30 samples | 2.93 mV | — | met (stretch) |
 | sfdr_corners, stretch (≥ 62 dBc) | sfdr | 74.3 dBc | 57.2 dBc (slow_cold) | missed (stretch, gates nothing) |

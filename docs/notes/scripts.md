@@ -23,3 +23,14 @@
   as it must for a discontinuous return.
 - Fix (test only): the jump case puts its step off the grid, at 0.6137 V, so that it exercises the
   jump criterion alone.
+
+## Another state was an error, so the planted fault could not be caught
+- Seen: in the first CI run, the copy with Cb shorted gave the cm1 loop hysteresis at slow (19.7 mV
+  at x = 0.511 V; a fresh re-sweep landed on the other branch). The tool exited 1 on it, signoff took
+  that as a bench that could not run, and its faults check counted it as no catch.
+- Cause: the tool treated evidence of another DC state (hysteresis, a jump, a re-sweep that finds
+  another state, unequal counts up and down) like a run that could not be measured.
+- Fix: such a loop now prints its figure, `crossings = N` with N at least 2, and names what it found
+  on the same line and on stderr; the exit status stays 0 for it. Runs that can't be measured
+  (ngspice errors, non-convergence, garbled sweeps, a jump check that can't decide) still exit 1 with
+  no figure. The tests of the hidden latch and of the step now read the figure.
