@@ -41,31 +41,34 @@ figure names its bench and corner; all come from `signoff sim signoff/furrow-sle
 --corner C` runs of this tree, or the `signoff run` whose table is in
 build/signoff/furrow-slew/spec/table.md after `make check`.
 
-Figures below come from the first whole `signoff run signoff/furrow-slew.toml` of this tree
-(2026-12-24, schematic, typ, slow, slow_cold and fast corners), except where a row names a
-`signoff sim` run made after a bench change. "Worst" is over the corners the row holds.
+Figures below come from the `signoff run signoff/furrow-slew.toml` that `.ci/run` made on a clean
+clone of commit 44c0e66 (2026-12-24; schematic; corners typ, slow, slow_cold and fast); its
+table is build/signoff/furrow-slew/spec/table.md. "Worst" is over the corners the row holds.
 
 | Row (limit) | Bench | Typ | Worst (corner) | Status |
 |---|---|---|---|---|
 | transfer_typ, transfer: gain-of-two error (≤ 0.25 %) | transfer | 0.026 % | 0.059 % (slow_cold) | met |
-| settling: error at the end of φ2, full-scale step (≤ 0.1 %) | settle | 0.0023 % | 0.0052 % (slow) | met, schematic (row asks for the extracted core: layout pending) |
-| wake: enable to first correct output, nine start states (≤ 1000 ns) | wake | 682.4 ns, every start | 682.4 ns at slow_cold start 4 (`signoff sim`, after the rshunt change) | met at every run made; the whole run is to be read in CI |
-| pm_diff (≥ 55°) | loop | 76.6° | 73.7° (fast) | met |
-| pm_cm1 (≥ 50°) | loop | 54.5° → 62.2° at fast after the Miller caps | 62.2° (fast) | met |
+| settling: error at the end of φ2, full-scale step (≤ 0.1 %) | settle | 0.0030 % | 0.0031 % (slow) | met on the schematic; the row asks for the extracted core (layout pending) |
+| wake: enable to first correct output, nine start states (≤ 1000 ns) | wake | 682.4 ns, every start | 807.4 ns (slow, start 5) | met |
+| pm_diff (≥ 55°) | loop | 75.0° | 73.7° (fast) | met |
+| pm_cm1 (≥ 50°) | loop | 69.6° | 62.2° (fast) | met |
 | pm_cm2 (≥ 50°) | loop | 126° | 122° (fast) | met |
 | boost_iq: boost quiescent current (≤ 5 %) | idle | 1.68 % | 1.90 % (slow) | met |
 | sfdr (≥ 62 dBc, typ) | sfdr | 74.3 dBc | — | met |
-| pd_current (≤ 2 µA, fast, 85 C) | pd | 0.016 µA | 0.67 µA (fast, 85 C) | met |
+| pd_current (≤ 2 µA, fast, 85 C) | pd | — | 0.67 µA (fast, 85 C) | met |
 | active_power (≤ 2.6 mW) | transfer | 1.18 mW | — | met |
-| single_state: crossings of each loop (= 1) | returnmap | 1 | 1 at every corner | met; the planted fault (Cb shorted) makes it 2 at slow |
-| boost_ratio_p/n, project rows: boosted over plain slew (≥ 2.5) | settle | 1.25 / 1.39 | 1.00 (slow, slow_cold: the boost does not fire) | **unmet**, pending |
+| single_state: crossings of each loop (= 1) | returnmap | 1 | 1 at every corner | met; the planted fault (Cb shorted) gives 2 at slow and is caught |
+| boost_ratio_p/n, project rows: boosted over plain slew (≥ 2.5) | settle | 1.18 / 1.30 | 1.00 (slow_cold: the boost does not fire) | **unmet**, pending |
 | offset_sigma, stretch (≤ 3 mV) | offset, 30 samples | 2.93 mV | — | met (stretch) |
-| sfdr_corners, stretch (≥ 62 dBc) | sfdr | 74.3 dBc | 57.2 dBc (slow_cold) | missed (stretch, gates nothing) |
+| sfdr_corners, stretch (≥ 62 dBc) | sfdr | 74.3 dBc | 57.2 dBc (slow_cold; 61.4 at slow) | missed (stretch, gates nothing) |
 | model_agreement, seq_* | — | — | — | not built yet, pending |
 
-Other figures (schematic, typ unless named): A0 74.5 dB (67.8 at slow); dm loop crossover 83 MHz;
-o1 common-mode peak while boosted 27 mV; boost off 17.1 ns into φ2 (19.0 at fast); φ2 switch Ron
-615 Ω at mid-rail at slow_cold; ota current 0.90 mA; power-down iref pin 0.9 nA at fast, 85 C.
+Other figures from the same run (schematic, typ unless named): A0 74.5 dB (67.8 at slow, 68.6 at
+slow_cold: under the 74 dB budget there); dm loop crossover 82 MHz; o1 common-mode peak while
+boosted 24.9 mV; boost off 18.0 ns into φ2 (19.4 at fast); slew 78 / 82 V/µs boosted against
+66 / 63 V/µs with the boost held off. From `signoff sim` runs: φ2 switch Ron 615 Ω at mid-rail at
+slow_cold (bench tg); ota current 0.90 mA (bench idle); power-down iref pin current 0.9 nA at
+fast, 85 C (bench pd). CI took 1271 s on 8 cores, 7473 s of bench run time.
 
 Noise: not estimated yet (ngspice's .noise of the amplifier core is on the pending list; the noise
 of this clocked circuit will be an estimate from .noise, said so).

@@ -27,6 +27,8 @@ Result (bench settle, typ, schematic): the boost fires about 4.5 ns into phase 2
 17 ns into it (boost_off_ns = 17.1, budget 20); error_pct = 0.0023; but the slew over each output's
 window (vcm to vcm ± 0.2 V) is 82.5 and 87.1 V/µs against 66.2 and 62.8 V/µs with vsw held at
 vddb: boost_ratio_p = 1.25, boost_ratio_n = 1.39, against the project rows' 2.5. The boost comes
-after most of that window. The three attempts above are the rows' record; they stay in
+after most of that window. In the CI run of 44c0e66 (after the read instant moved before ph2n
+falls, and a 1 GΩ shunt in the deck) the ratios are 1.18 / 1.30 at typ, 1.04 / 1.00 at slow,
+1.00 / 1.00 at slow_cold (the boost never fires) and 1.44 / 3.30 at fast. The three attempts above are the rows' record; they stay in
 signoff/pending with this figure. Next: a faster detector (more current in M29..M31, within the
 5 % boost budget), or sensing at a node that swings more in slewing.
