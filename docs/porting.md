@@ -5,7 +5,7 @@ enhancement and trojan state avoiding for fully-differential operational amplifi
 Figures 3.5 to 3.9; its boost in the loop-breaking form of Chapter 4, Figure 4.5), published on a
 1.2 V 0.13 µm bulk process. This note says what changed on IHP SG13G2's sg13_lv devices at
 1.08 to 1.32 V, and why. Every size is in cells/ota.spice and cells/bias.spice with its reason.
-Figures are from the schematic (first cut, this issue's runs at typ unless named).
+Figures are from the schematic (first cut; `signoff sim` runs at typ unless a run is named).
 
 ## What the kit changes
 - **Thresholds fall with length.** NMOS Vth is about 0.50 V at L = 0.13 µm and 0.20 V at 10 µm;
@@ -26,7 +26,8 @@ Figures are from the schematic (first cut, this issue's runs at typ unless named
   the fold node sits at ~0.2 V, x at ~0.35 V, o1 at ~0.56 V.
 - **CMFB1 sets the PMOS top sources**, as in the thesis's Figure 3.9, through NMOS pairs whose tail
   node stays ~0.3 V below o1; PMOS pairs had no room at 1.08 V (docs/notes/cmfb1.md). The loop
-  needed 150 fF Miller capacitors from cm1o to o1p/o1n: pm_cm1_deg 54.5 → 62.2 at fast.
+  needed 150 fF Miller capacitors from cm1o to o1p/o1n: pm_cm1_deg 69.6 at typ, 62.2 at fast
+  (CI run of 44c0e66; 46.0 at fast with 96 fF).
 - **Detector cascodes.** M29 and M30/M31 of the boost detector stand under cascodes (gate vbnc):
   at L = 0.13 µm their drain-induced threshold shift was larger than the detector's whole
   turn-on threshold (docs/notes/boost-detector.md).
@@ -50,7 +51,8 @@ Figures are from the schematic (first cut, this issue's runs at typ unless named
 - **Output stage** at L = 0.25 µm (not minimum) for stage-2 gain: A0 = 74.5 dB at typ (loop bench).
   Quiescent current ~150 µA per output, set by vo1ref, a replica of the pull-down at 1/15 its width.
 - **Compensation.** Cc = 0.6 pF from each output to its x node: pm_diff_deg 76.6 at typ with the
-  dm loop crossing at 83 MHz (β ≈ 0.43 with the sc2x switches).
+  dm loop crossing at 83 MHz (β ≈ 0.43 with the sc2x switches); 75.0° and 82 MHz in the CI run
+  of 44c0e66, after the CMFB1 capacitors grew.
 - **Power-down.** amp_en opens the ota's local copies of vbp and vbn (gates to the rails) with
   short-L pass gates and pulls o1, cm1o and the output mirror gates to the rails that turn their
   devices off; bias cuts iref from its diode and pulls iref to vdd (review R6).

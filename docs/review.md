@@ -17,7 +17,7 @@ not built; every open item is in signoff/pending.
 | R7 | Wake schedule missed its own budget | bench wake, en_phase 0 and 1 | Sequencer: sync at edges 1 to 2, bias_en 2, amp_en and hold 3, hold released 5, ready 8. wake_ns 682.4 (en after an edge) and 559.4 (before) at typ (≤ 800); in the CI run of 44c0e66, 682.4 at every corner and start but slow start 5, 807.4 (≤ 1000; over the 800 ns target) |
 | R8 | Simulator error near the figures | [spice] options (gear, reltol 1e-4, vntol 1 µV, chgtol 1e-16), 0.1 ns steps; samples read on the load | Built. The run with tolerances ÷ 10 has not been made yet: open |
 | R9 | Two NMOS cascodes, one bias line | bench loop: a0_db; bias vbnc2 | vbnc2 added. a0_db 74.5 at typ, 67.8 at slow, 68.6 at slow_cold, 78.7 at fast: below the 74 dB budget at the slow corners (transfer row still to be read there) |
-| R10 | CI run time | .ci/run prints each bench's time (scripts/bench_times.py) | See the CI log; each bench has its length budget |
+| R10 | CI run time | .ci/run prints each bench's time (scripts/bench_times.py) | 1271 s in all on 8 cores for the CI run of 44c0e66 (7473 s of bench run time; sfdr 583 s and transfer 222 s the longest single runs); within 30 minutes |
 | R11 | Gain budget arithmetic | bench loop: a0_db | As R9 |
 | R12 | Loop bench operating point | bench loop: tail_vsd_mv, o1cm_mv | 1 GΩ from each summing node to vcmi. tail_vsd_mv 215, o1cm_mv 568 at typ; 215 and 617 at slow_cold |
 | S1 | A boost that never turns on passes every row | project rows boost_ratio_p/n (settle: boosted slew over the slew with vsw held at vddb, ≥ 2.5, every corner) | The case holds: at slow_cold the boost never fires (ratio 1.00) and the settling row is met all the same (0.0004 %). CI run of 44c0e66: 1.18 / 1.30 at typ, 1.04 / 1.00 at slow, 1.44 / 3.30 at fast. Open, with three recorded attempts (docs/notes/boost-detector.md) |
