@@ -16,8 +16,8 @@ Paths in it are relative to the current folder (the project's root under signoff
 For each loop that runs, stdout gets one line `crossings = N  (loop ...; split ...; x A..B V,
 P points up and down)`, N being the loop's DC states. A loop whose sweeps show another state than
 its crossings (hysteresis, a jump in f, a re-sweep that finds another state, or different crossing
-counts up and down) fails as a figure: N is then at least 2 (the crossings of the up sweep, or 2
-if that is more) and the parenthesis and stderr say what was found; the run itself is sound, so
+counts up and down) fails as a figure: N is then at least 2 (the larger crossing count of the two
+sweeps, or 2 if that is more) and the parenthesis and stderr say what was found; the run is sound, so
 this alone leaves the exit status at 0 and the figure fails the one-state row. A loop that can't be
 measured (an ngspice error or non-convergence, a garbled or missing sweep, a jump check that can't
 decide) has no figure: message on stderr, exit 1.
