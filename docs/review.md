@@ -15,7 +15,7 @@ not built; every open item is in signoff/pending.
 | R5 | The return map could not see the boost loop | scripts/returnmap.py and its tests; bench returnmap | Loops o1_cm and o1_dm broken at o1p/o1n (split of the drivers XMC1, XMPC), cm1 at cm1o→cm1i, cm2 at senp/senn; each swept up and down, failing on hysteresis, a jump or non-convergence. Tests: latch 3, buffer 1, garbled sweep fails, hidden latch fails on hysteresis. crossings = 1 for every loop at every corner; at slow_cold only after a 1 GΩ shunt on every node of the bench (the o1_cm and cm1 sweeps had fallen back to ngspice's transient operating point, which the tool refuses). Planted fault boost_loop_unbroken (Cb shorted): at typ every loop still has one crossing (the differential boost adds no common mode), but at slow the cm1 loop's up and down sweeps hold different states (19.7 mV apart at x = 0.511 V, and a fresh re-sweep lands on the other one): the tool reports 2 states and single_state fails, so the fault is caught |
 | R6 | Power-down counted the reference pin; leakage rule backwards | bench pd: current_ua, iref_ua | iref pulled to vdd and cut from its diode in power-down. current_ua 0.67 at fast, 85 C (≤ 2), iref_ua 0.0009. A replica branch of the vcmi generator conducted 20 µA in power-down (gate on vss); fixed, its gate is on the enable |
 | R7 | Wake schedule missed its own budget | bench wake, en_phase 0 and 1 | Sequencer: sync at edges 1 to 2, bias_en 2, amp_en and hold 3, hold released 5, ready 8. wake_ns 682.4 (en after an edge) and 559.4 (before) at typ (≤ 800); in the CI run of 44c0e66, 682.4 at every corner and start but slow start 5, 807.4 (≤ 1000; over the 800 ns target) |
-| R8 | Simulator error near the figures | [spice] options (gear, reltol 1e-4, vntol 1 µV, chgtol 1e-16), 0.1 ns steps; samples read on the load | Built. The run with tolerances ÷ 10 has not been made yet: open |
+| R8 | Simulator error near the figures | [spice] options (gear, reltol 1e-4, vntol 1 µV, chgtol 1e-16), 0.1 ns steps; samples read on the load; one recorded run of settle and sfdr at typ with reltol 1e-5, vntol 0.1 µV, chgtol 1e-17 (`signoff sim` with a copy of the configuration whose only change is [spice] options, 2026-12-24) | settle error_pct 0.003025 % both ways (no change; boost_ratio_p 1.183 against 1.185); sfdr_dbc 74.348 against 74.344 dBc: each figure moves by far less than 10 % of its margin |
 | R9 | Two NMOS cascodes, one bias line | bench loop: a0_db; bias vbnc2 | vbnc2 added. a0_db 74.5 at typ, 67.8 at slow, 68.6 at slow_cold, 78.7 at fast: below the 74 dB budget at the slow corners (transfer row still to be read there) |
 | R10 | CI run time | .ci/run prints each bench's time (scripts/bench_times.py) | 1271 s in all on 8 cores for the CI run of 44c0e66 (7473 s of bench run time; sfdr 583 s and transfer 222 s the longest single runs); within 30 minutes |
 | R11 | Gain budget arithmetic | bench loop: a0_db | As R9 |
