@@ -24,7 +24,7 @@
 * Probe nets: o1p o1n vsw xp xn det.
 * Junction areas: the kit's sg13_lv model computes as/ad/ps/pd from w and ng when they are not given
 * (pre_layout=1). Estimated wire loads are the Cw* capacitors at the end.
-* Bias levels at typ (from bias): vbp ~0.62 V (PMOS L=0.5 um at 2 uA/um), vbn (NMOS L=1 um at 2 uA/um),
+* Bias levels at typ (from bias): vbp ~0.68 V (PMOS L=0.5 um at 2 uA/um), vbn ~0.33 V (NMOS L=1 um at 2 uA/um),
 * vbpc, vbnc, vbnc2 cascode gates, vcmi input common mode, vo1ref o1 common mode.
 .subckt ota inp inn outp outn senp senn vcm cm1o cm1i vbp vbpc vbn vbnc vbnc2 vo1ref eq eqb amp_en vdd
 + vddb vss
@@ -60,7 +60,7 @@ XCcn outn xn cap_cmim w=20u l=20u                           $ plain slew 40 uA /
 XMONp outp o1p vss vss sg13_lv_nmos w=6u l=0.25u ng=2       $ pull-down, Iq set by o1 CM = vo1ref; L=0.25
 *                                                           for stage-2 gain (small static o1 DM)
 XMONn outn o1n vss vss sg13_lv_nmos w=6u l=0.25u ng=2
-XMIp dp o1n vss vss sg13_lv_nmos w=1.65u l=0.25u            $ inverter copy: 0.275 x pull-down (55 uA)
+XMIp dp o1n vss vss sg13_lv_nmos w=1.65u l=0.25u            $ inverter copy: 0.275 x pull-down (~41 uA)
 XMIn dn o1p vss vss sg13_lv_nmos w=1.65u l=0.25u            $ less the CMFB2 share (5 uA) = Iq/4
 XMDp dp dp vdd vdd sg13_lv_pmos w=15u l=0.25u               $ mirror diode
 XMDn dn dn vdd vdd sg13_lv_pmos w=15u l=0.25u
