@@ -32,7 +32,7 @@ Cwe ph1e vss 5f
 * 1 ns before ph2, so the sample is taken with a signal-independent charge injection, before this
 * stage's phase-2 switches open. The sample is v(ldp)-v(topp) minus v(ldn)-v(topn), read after ph2l
 * has fallen and before ph2n falls: once the bottom-plate switch opens too, its injection kicks the
-* floating pair and moves that difference through the top plate's parasitic (docs/notes/benches-cosim.md). The stage sees
+* floating pair and moves that difference through the top plate's parasitic (doc/notes/benches-cosim.md). The stage sees
 * 1 pF to an AC ground per side, and each phase 2 starts from the previous sample.
 * Gate drives: two-inverter buffers of the kit's devices from ph2 and ph2l.
 .subckt nextstage outp outn ldp ldn topp topn ph2 ph2l vcm vdd vss

@@ -72,7 +72,7 @@ Blo lvl 0 v={vdd/2-0.2}
 
 .control
 * Each sample is read 0.5 ns after the next stage's early phase ph2l has fallen and before ph2n
-* falls (the bottom-plate switch opening would kick the floating pair, docs/notes/benches-cosim.md).
+* falls (the bottom-plate switch opening would kick the floating pair, doc/notes/benches-cosim.md).
 * run "long": the amplify phases of samples 2 and 3 ten times longer (sample 2 read at 897.4 ns,
 * sample 3 at 1545.3 ns)
 alterparam stretch=10

@@ -101,4 +101,4 @@ SIGNOFF OPEN means that everything that failed is in signoff/pending.
   bench_times.py (CI's bench times)
 - signoff/ — the configuration, the locked limits' copy, pending
 - tests/ — pytest tests; cases/ (inputs the project writes), faults/ (planted test bugs)
-- docs/ — review.md (review table), porting.md (porting note), notes/ (design failures)
+- doc/ — review.md (review table), porting.md (porting note), notes/ (design failures)

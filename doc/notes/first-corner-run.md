@@ -9,7 +9,7 @@ Schematic, `signoff sim` and the first whole `signoff run` of the tree, 2026-12-
    running). pd current_ua 0.67 µA at fast, 85 C after it.
 2. **CMFB1 phase margin at fast.** bench loop: pm_cm1_deg 46.0 at fast (row ≥ 50) with 96 fF Miller
    capacitors. Fix: 150 fF (10 × 10 µm). pm_cm1_deg 62.2 at fast; pm_diff_deg went from 75.5 to
-   73.7 there. The idle figure depends on these capacitors too (docs/notes/benches-static.md).
+   73.7 there. The idle figure depends on these capacitors too (doc/notes/benches-static.md).
 3. **Operating points at slow_cold.** bench returnmap: the o1_cm and cm1 sweeps fell back to
    ngspice's transient operating point (the tool refuses that, rightly); bench wake, start 4:
    "timestep too small" at the first time point, on the bias's enable node, after the operating

@@ -17,7 +17,7 @@ Figures are from the schematic (first cut; `signoff sim` runs at typ unless a ru
   17, against 18.95 in the thesis's Table 3.1).
 - **Switches.** A plain transmission gate works at every corner when the NMOS is 0.35 µm long
   (where its threshold is lowest for a short device) and the PMOS 0.13 µm: φ2 switch Ron 615 Ω at
-  mid-rail at slow_cold, inside the 1 kΩ budget, so no boosted gate drive (docs/notes/switches.md).
+  mid-rail at slow_cold, inside the 1 kΩ budget, so no boosted gate drive (doc/notes/switches.md).
 
 ## Cascodes
 - **Two NMOS cascodes per side** (fold → x → o1), with their own gate lines vbnc2 and vbnc
@@ -25,12 +25,12 @@ Figures are from the schematic (first cut; `signoff sim` runs at typ unless a ru
   3.14's arrangement in a folded stage) and stays isolated from the input pair's fold node. At typ
   the fold node sits at ~0.2 V, x at ~0.35 V, o1 at ~0.56 V.
 - **CMFB1 sets the PMOS top sources**, as in the thesis's Figure 3.9, through NMOS pairs whose tail
-  node stays ~0.3 V below o1; PMOS pairs had no room at 1.08 V (docs/notes/cmfb1.md). The loop
+  node stays ~0.3 V below o1; PMOS pairs had no room at 1.08 V (doc/notes/cmfb1.md). The loop
   needed 150 fF Miller capacitors from cm1o to o1p/o1n: pm_cm1_deg 69.6 at typ, 62.2 at fast
   (CI run of 44c0e66; 46.0 at fast with 96 fF).
 - **Detector cascodes.** M29 and M30/M31 of the boost detector stand under cascodes (gate vbnc):
   at L = 0.13 µm their drain-induced threshold shift was larger than the detector's whole
-  turn-on threshold (docs/notes/boost-detector.md).
+  turn-on threshold (doc/notes/boost-detector.md).
 
 ## Thresholds
 - **Boost turn-on.** Equation 2.17's threshold, (√M − 1)·V_od, assumes a square-law device and an o1
