@@ -3,6 +3,8 @@
 #   make check   the project's tests, then `signoff run` on every configuration in signoff/
 #   make rtl     the wake sequencer's Icarus image for ngspice's d_cosim (rtl/rtl.mk)
 #   make test    the project's tests alone
+#   make plots   the boost's waveforms at typ (doc/boost_slew.png)
+#   make crossings  every short bench at the six corner crossings, outside CI (build/crossings/table.md)
 # signoff is the project's sign-off command (installed on the machine; `signoff help`).
 
 PYTHON ?= python3
@@ -10,7 +12,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim check test signoff deps
+.PHONY: all sim check test signoff deps plots crossings
 all: rtl
 
 include rtl/rtl.mk
@@ -19,7 +21,7 @@ deps:
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v $(IVERILOG) >/dev/null || { echo "iverilog is missing"; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is missing"; exit 1; }
-	@$(PYTHON) -c "import numpy, pytest" || { echo "numpy and pytest are needed: pip install numpy pytest"; exit 1; }
+	@$(PYTHON) -c "import numpy, pytest, matplotlib" || { echo "numpy, pytest and matplotlib are needed: pip install numpy pytest matplotlib"; exit 1; }
 
 sim: deps rtl
 	$(SIGNOFF) sim signoff/furrow-slew.toml transfer --corner typ
@@ -32,3 +34,11 @@ signoff: deps rtl
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
 
 check: test signoff
+
+# signoff sim exits 1 while a row is missed, so the plot's own checks decide the status
+plots: deps
+	-$(SIGNOFF) sim signoff/furrow-slew.toml settle --corner typ
+	$(PYTHON) scripts/plot_boost.py build/signoff/furrow-slew.sim.settle/spec/settle/typ --corner typ --out doc/boost_slew.png
+
+crossings: deps rtl
+	$(PYTHON) scripts/crossings.py

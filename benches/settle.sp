@@ -1,127 +1,277 @@
-* settle: dynamic settling of the gain-of-two stage, full-scale steps at 8 MS/s
-* The input alternates between +FS and -FS on successive samples (+-0.15 V per side around vcm), so
-* the output moves 1.2 V differential between amplify phases. The figure is read on the next
-* stage's capacitors after their switch opens, against the same sample after an amplify phase ten
-* times longer (run "long"). A third run holds the boost switch node at vddb with a bench switch
-* ("plain") for the slew ratio. Control pins are held at their running levels through 1 kOhm.
-* Prints: error_pct (worst polarity, % of 1.2 V), o1cm_peak_mv, boost_off_ns, slew_p_vus, slew_n_vus,
-* slew_plain_p_vus, slew_plain_n_vus, boost_ratio_p, boost_ratio_n.
+*-------------------------------------------------------------------------------
+* settle.sp  full-scale step settling and boost slew
+*-------------------------------------------------------------------------------
 .include benches/env.inc
-* 1 GOhm from every node to ground (.option rshunt, a bench setting): with the stage powered down
-* or in phase 1, capacitor plates behind open switches float and the operating point fails at
-* slow_cold; the shunt moves a held 0.3 V sample by ~30 uV over 58 ns, 1 % of the row's margin.
-.option rshunt=1e9
 .include cells/sc2x.spice
 .include cells/furrow_slew.spice
 
-.param fs=0.15 wl=58.1n stretch=1 plain=0
-* period k: ph1 [k*T+2.2n, k*T+64.5n], ph2 [k*T+66.7n, k*T+66.7n+wl]; the ph2 of period 2 is
-* stretched in run "long", and the ph2 of period 3 follows it.
-.param T=125n t2=250n t3={250n+66.7n+stretch*wl+0.2n}
-Vdd vdd 0 {vdd}
-Vddb vddb 0 {vdd}
-Xst vinp vinn outp outn vcm iref ph1 ph1e ph2 ben aen hld vdd vddb 0 furrow_slew
-Xref iref vdd 0 irefsrc
-Xvcm vcm 0 vcmsrc
-Rben vdd ben 1k
-Raen vdd aen 1k
-Rhld hld 0 1k
-Xld outp outn ldp ldn topp topn ph2n ph2l vcm vdd 0 nextstage
-* boost hold-off for run "plain": a kit PMOS from vsw to vddb, off (gate at vdd) in the other runs
-XMoff xst.xota.vsw g_off vddb vddb sg13_lv_pmos w=2u l=0.13u
-Voff g_off 0 {vdd*(1-plain)}
+* Plates behind open switches float in phase 1, and the operating point fails at slow_cold
+* without a shunt. The 1 GOhm moves a held 0.3 V sample by about 30 uV over 58 ns.
+.option rshunt=1e9
 
-* phases: periods 0, 1 normal; period 2 amplify phase of width stretch*wl; period 3 after it
-Vp1 p1a 0 pwl(0 {vdd} 64.3n {vdd} 64.5n 0
-+ {T+2n} 0 {T+2.2n} {vdd} {T+64.3n} {vdd} {T+64.5n} 0
-+ {t2+2n} 0 {t2+2.2n} {vdd} {t2+64.3n} {vdd} {t2+64.5n} 0
-+ {t3+2n} 0 {t3+2.2n} {vdd} {t3+64.3n} {vdd} {t3+64.5n} 0)
-Vp1e pea 0 pwl(0 {vdd} 63.3n {vdd} 63.5n 0
-+ {T+2n} 0 {T+2.2n} {vdd} {T+63.3n} {vdd} {T+63.5n} 0
-+ {t2+2n} 0 {t2+2.2n} {vdd} {t2+63.3n} {vdd} {t2+63.5n} 0
-+ {t3+2n} 0 {t3+2.2n} {vdd} {t3+63.3n} {vdd} {t3+63.5n} 0)
-Vp2 p2a 0 pwl(0 0 66.5n 0 66.7n {vdd} {66.7n+wl} {vdd} {66.9n+wl} 0
-+ {T+66.5n} 0 {T+66.7n} {vdd} {T+66.7n+wl} {vdd} {T+66.9n+wl} 0
-+ {t2+66.5n} 0 {t2+66.7n} {vdd} {t2+66.7n+stretch*wl} {vdd} {t2+66.9n+stretch*wl} 0
-+ {t3+66.5n} 0 {t3+66.7n} {vdd} {t3+66.7n+stretch*wl} {vdd} {t3+66.9n+stretch*wl} 0)
-Rp1 p1a ph1 500
-Rp1e pea ph1e 500
-Rp2 p2a ph2 500
-Rp2l p2l ph2l 500
-Rp2n p2a ph2n 500
-* the next stage's early phase: as ph2, falling 1 ns earlier
-Vp2l p2l 0 pwl(0 0 66.5n 0 66.7n {vdd} {65.7n+wl} {vdd} {65.9n+wl} 0
-+ {T+66.5n} 0 {T+66.7n} {vdd} {T+65.7n+wl} {vdd} {T+65.9n+wl} 0
-+ {t2+66.5n} 0 {t2+66.7n} {vdd} {t2+65.7n+stretch*wl} {vdd} {t2+65.9n+stretch*wl} 0
-+ {t3+66.5n} 0 {t3+66.7n} {vdd} {t3+65.7n+stretch*wl} {vdd} {t3+65.9n+stretch*wl} 0)
-* input: sample k is +FS for even k, -FS for odd k; it changes in the middle of each amplify phase
-Vinp ia 0 pwl(0 {vdd/2-fs} {T-30n} {vdd/2-fs} {T-29n} {vdd/2+fs} {t2-30n} {vdd/2+fs} {t2-29n} {vdd/2-fs}
-+ {t3-30n} {vdd/2-fs} {t3-29n} {vdd/2+fs})
-Vinn ib 0 pwl(0 {vdd/2+fs} {T-30n} {vdd/2+fs} {T-29n} {vdd/2-fs} {t2-30n} {vdd/2-fs} {t2-29n} {vdd/2+fs}
-+ {t3-30n} {vdd/2+fs} {t3-29n} {vdd/2-fs})
-Rinp ia vinp 200
-Rinn ib vinn 200
+.param full_scale    = 0.15
+.param amplify_width = 58.1n
+.param sample_period = 125n
+.param stretch       = 1
+.param plain         = 0
+.param forced        = 0
 
-* slew windows: each output's last 0.2 V before it reaches vcm +- 0.3 V, from vcm to vcm +- 0.2 V
-* (the outputs are free in phase 1 and start each phase 2 near vcm, on the far side of it)
-Bmid lvm 0 v={vdd/2}
-Bhi lvh 0 v={vdd/2+0.2}
-Blo lvl 0 v={vdd/2-0.2}
-.save v(lvm) v(lvl) v(lvh) v(topp) v(topn) v(ldp) v(ldn) v(outp) v(outn) v(xst.xota.o1p) v(xst.xota.o1n) v(xst.xota.vsw)
-.save @n.xst.xota.xmw1.nsg13_lv_pmos[ids] @n.xst.xota.xmt.nsg13_lv_pmos[ids]
+* The long run stretches the amplify phases of periods 2 and 3, so period 3 starts later there.
+.param start2        = 250n
+.param start3        = {start2 + 66.7n + stretch*amplify_width + 0.2n}
 
+*-------------------------------------------------------------------------------
+* Supplies
+*-------------------------------------------------------------------------------
+Vdd    vdd    0     {vdd}
+Vddb   vddb   0     {vdd}
+Xref   iref   vdd   0      irefsrc
+Xvcm   vcm    0     vcmsrc
+
+*-------------------------------------------------------------------------------
+* Stage
+*-------------------------------------------------------------------------------
+Xst    vinp vinn outp outn vcm iref ph1 ph1e ph2 ben aen hld vdd vddb 0 furrow_slew
+
+* control pins at their running levels
+Rben   vdd    ben   1k
+Raen   vdd    aen   1k
+Rhld   hld    0     1k
+
+*-------------------------------------------------------------------------------
+* Phases
+*-------------------------------------------------------------------------------
+* period k: phase 1 from 2.2 to 64.5 ns into it, phase 2 from 66.7 ns for amplify_width
+Vp1    p1a    0     pwl(0 {vdd} 64.3n {vdd} 64.5n 0
++ {sample_period+2n} 0 {sample_period+2.2n} {vdd} {sample_period+64.3n} {vdd} {sample_period+64.5n} 0
++ {start2+2n} 0 {start2+2.2n} {vdd} {start2+64.3n} {vdd} {start2+64.5n} 0
++ {start3+2n} 0 {start3+2.2n} {vdd} {start3+64.3n} {vdd} {start3+64.5n} 0)
+Vp1e   pea    0     pwl(0 {vdd} 63.3n {vdd} 63.5n 0
++ {sample_period+2n} 0 {sample_period+2.2n} {vdd} {sample_period+63.3n} {vdd} {sample_period+63.5n} 0
++ {start2+2n} 0 {start2+2.2n} {vdd} {start2+63.3n} {vdd} {start2+63.5n} 0
++ {start3+2n} 0 {start3+2.2n} {vdd} {start3+63.3n} {vdd} {start3+63.5n} 0)
+Vp2    p2a    0     pwl(0 0 66.5n 0 66.7n {vdd} {66.7n+amplify_width} {vdd} {66.9n+amplify_width} 0
++ {sample_period+66.5n} 0 {sample_period+66.7n} {vdd}
++ {sample_period+66.7n+amplify_width} {vdd} {sample_period+66.9n+amplify_width} 0
++ {start2+66.5n} 0 {start2+66.7n} {vdd}
++ {start2+66.7n+stretch*amplify_width} {vdd} {start2+66.9n+stretch*amplify_width} 0
++ {start3+66.5n} 0 {start3+66.7n} {vdd}
++ {start3+66.7n+stretch*amplify_width} {vdd} {start3+66.9n+stretch*amplify_width} 0)
+
+* the next stage's early phase: as phase 2, falling 1 ns earlier
+Vp2l   p2l    0     pwl(0 0 66.5n 0 66.7n {vdd} {65.7n+amplify_width} {vdd} {65.9n+amplify_width} 0
++ {sample_period+66.5n} 0 {sample_period+66.7n} {vdd}
++ {sample_period+65.7n+amplify_width} {vdd} {sample_period+65.9n+amplify_width} 0
++ {start2+66.5n} 0 {start2+66.7n} {vdd}
++ {start2+65.7n+stretch*amplify_width} {vdd} {start2+65.9n+stretch*amplify_width} 0
++ {start3+66.5n} 0 {start3+66.7n} {vdd}
++ {start3+65.7n+stretch*amplify_width} {vdd} {start3+65.9n+stretch*amplify_width} 0)
+
+* inverter-like drive
+Rp1    p1a    ph1   500
+Rp1e   pea    ph1e  500
+Rp2    p2a    ph2   500
+Rp2n   p2a    ph2n  500
+Rp2l   p2l    ph2l  500
+
+*-------------------------------------------------------------------------------
+* Input
+*-------------------------------------------------------------------------------
+* -FS on even samples, +FS on odd ones, changing in the middle of each amplify phase
+Vinp   ia     0     pwl(0 {vdd/2-full_scale} {sample_period-30n} {vdd/2-full_scale}
++ {sample_period-29n} {vdd/2+full_scale} {start2-30n} {vdd/2+full_scale} {start2-29n} {vdd/2-full_scale}
++ {start3-30n} {vdd/2-full_scale} {start3-29n} {vdd/2+full_scale})
+Vinn   ib     0     pwl(0 {vdd/2+full_scale} {sample_period-30n} {vdd/2+full_scale}
++ {sample_period-29n} {vdd/2-full_scale} {start2-30n} {vdd/2-full_scale} {start2-29n} {vdd/2+full_scale}
++ {start3-30n} {vdd/2+full_scale} {start3-29n} {vdd/2-full_scale})
+* source resistance
+Rinp   ia     vinp  200
+Rinn   ib     vinn  200
+
+*-------------------------------------------------------------------------------
+* Load
+*-------------------------------------------------------------------------------
+Xld    outp outn ldp ldn topp topn ph2n ph2l vcm vdd 0 nextstage
+
+*-------------------------------------------------------------------------------
+* Probes
+*-------------------------------------------------------------------------------
+* vsw held at vddb in run plain and at vss in run forced, by kit switches off in the other runs
+XMplain   xst.xota.vsw  gate_plain   vddb  vddb  sg13_lv_pmos  w=2u  l=0.13u
+Vplain    gate_plain    0            {vdd*(1 - plain)}
+XMforced  xst.xota.vsw  gate_forced  0     0     sg13_lv_nmos  w=2u  l=0.13u
+Vforced   gate_forced   0            {vdd*forced}
+
+.save v(outp) v(outn) v(ldp) v(ldn) v(topp) v(topn)
+.save v(xst.xota.o1p) v(xst.xota.o1n) v(xst.xota.o1cs) v(xst.xota.det) v(xst.xota.det2) v(xst.xota.vsw)
+.save @n.xst.xota.xmt.nsg13_lv_pmos[ids]
+.save @n.xst.xota.xmw1.nsg13_lv_pmos[ids] @n.xst.xota.xmw2.nsg13_lv_pmos[ids]
+
+*-------------------------------------------------------------------------------
+* Runs
+*-------------------------------------------------------------------------------
 .control
-* Each sample is read 0.5 ns after the next stage's early phase ph2l has fallen and before ph2n
-* falls (the bottom-plate switch opening would kick the floating pair, doc/notes/benches-cosim.md).
-* run "long": the amplify phases of samples 2 and 3 ten times longer (sample 2 read at 897.4 ns,
-* sample 3 at 1545.3 ns)
+set wr_singlescale
+set wr_vecnames
+define level(start, stop, share)  start + share*(stop - start)
+
+* Samples are read 0.5 ns after the next stage's early phase has fallen and before ph2n falls,
+* because the opening bottom-plate switch kicks the floating pair.
+
+* long run
 alterparam stretch=10
 reset
 tran 0.1n 1.55u 0 0.1n
-let ld = v(ldp)-v(topp)-v(ldn)+v(topn)
+set long_plot = $curplot
+let ld = v(ldp) - v(topp) - v(ldn) + v(topn)
 meas tran ref2 find ld at=897.4n
 meas tran ref3 find ld at=1545.3n
-* run "plain": boost held off; period 3's amplify phase runs from 441.7 to 499.8 ns
+let differential = v(outp) - v(outn)
+meas tran final3 find differential at=1544.5n
+
+* plain run
 alterparam stretch=1
 alterparam plain=1
 reset
 tran 0.1n 502n 0 0.1n
-meas tran pp0 when v(outp)=v(lvm) rise=1 td=441.7n
-meas tran pp2 when v(outp)=v(lvh) rise=1 td=441.7n
-meas tran pn0 when v(outn)=v(lvm) fall=1 td=441.7n
-meas tran pn2 when v(outn)=v(lvl) fall=1 td=441.7n
-* run "normal": samples 2 and 3 read at 374.5 and 499.5 ns
+set plain_plot = $curplot
+
+* forced run
 alterparam plain=0
+alterparam forced=1
 reset
 tran 0.1n 502n 0 0.1n
-let ld = v(ldp)-v(topp)-v(ldn)+v(topn)
+set forced_plot = $curplot
+
+* normal run
+alterparam forced=0
+reset
+tran 0.1n 502n 0 0.1n
+set normal_plot = $curplot
+let ld = v(ldp) - v(topp) - v(ldn) + v(topn)
 meas tran got2 find ld at=374.5n
 meas tran got3 find ld at=499.5n
-meas tran bp0 when v(outp)=v(lvm) rise=1 td=441.7n
-meas tran bp2 when v(outp)=v(lvh) rise=1 td=441.7n
-meas tran bn0 when v(outn)=v(lvm) fall=1 td=441.7n
-meas tran bn2 when v(outn)=v(lvl) fall=1 td=441.7n
-let win = (time gt 441.7n) * (time lt 499.8n)
-let o1cm = (v(xst.xota.o1p)+v(xst.xota.o1n))/2
-meas tran o1cm0 find o1cm at=441.7n
-let dev = abs(o1cm - o1cm0) * win
-let idyn = abs(@n.xst.xota.xmw1.nsg13_lv_pmos[ids])
-let itail = abs(@n.xst.xota.xmt.nsg13_lv_pmos[ids])
-let ton = (idyn gt 0.01*itail) * win * (time - 441.7n)
-let e2 = abs(got2 - tran1.ref2)/1.2*100
-let e3 = abs(got3 - tran1.ref3)/1.2*100
+
+* short runs, period 3
+set runs = ( plain forced normal )
+foreach plot $plain_plot $forced_plot $normal_plot
+  setplot $plot
+  set run = $runs[1]
+  shift runs
+  let window        = (time gt 441.7n) * (time lt 499.8n)
+  let o1dm          = abs(v(xst.xota.o1p) - v(xst.xota.o1n))/2
+  let o1dm_peak     = vecmax(o1dm*window)
+  let tail_boost    = abs(@n.xst.xota.xmw1.nsg13_lv_pmos[ids])
+  let cascode_boost = abs(@n.xst.xota.xmw2.nsg13_lv_pmos[ids])
+  let tail_peak     = vecmax(tail_boost*window)
+
+  * slew of each output
+  * A missing crossing leaves its measure undefined, and the slew that uses it voids the run.
+  foreach side p n
+    meas tran {$run}_start_$side find v(out$side) at=441.7n
+    meas tran {$run}_end_$side find v(out$side) at=499.5n
+    let low  = level({$run}_start_$side, {$run}_end_$side, 0.2)
+    let high = level({$run}_start_$side, {$run}_end_$side, 0.8)
+    set low  = "$&low"
+    set high = "$&high"
+    meas tran {$run}_low_$side when v(out$side)=$low cross=1 td=441.7n
+    meas tran {$run}_high_$side when v(out$side)=$high cross=1 td=441.7n
+    let step = abs({$run}_end_$side - {$run}_start_$side)
+    let slew_$side = 0.6*step/({$run}_high_$side - {$run}_low_$side)/1e6
+  end
+
+  * settling time
+  * The band and its final value end 0.1 ns before the next stage's early phase falls (498.7 and
+  * 1544.5 ns), since that switch's kick is no part of the sample.
+  let band   = abs(v(outp) - v(outn) - {$long_plot}.final3)
+  let beyond = (band gt 1.2m) * (time ge 441.7n) * (time le 498.7n)
+  meas tran {$run}_band_end find band at=498.7n
+  let band_end = {$run}_band_end
+  let settle   = 0
+  if vecmax(beyond) > 0
+    let settle = vecmax(beyond*(time - 441.7n))*1e9
+  end
+  if band_end > 1.2m
+    let settle = 9999
+  end
+
+  * waveforms
+  * wrdata writes the plot's own time scale, so the cut record moves to a plot of its own.
+  let first = floor(mean(time lt 430n)*length(time) + 0.5)
+  let last  = floor(mean(time le 500n)*length(time) + 0.5) - 1
+  set first = "$&first"
+  set last  = "$&last"
+  let wave_time          = time[$first,$last]
+  let wave_outp          = v(outp)[$first,$last]
+  let wave_outn          = v(outn)[$first,$last]
+  let wave_tail_boost    = tail_boost[$first,$last]
+  let wave_cascode_boost = cascode_boost[$first,$last]
+  foreach net o1p o1n o1cs det det2 vsw
+    let wave_$net = v(xst.xota.$net)[$first,$last]
+  end
+  setplot new
+  foreach name time outp outn o1p o1n o1cs det det2 vsw tail_boost cascode_boost
+    let $name = {$plot}.wave_$name
+  end
+  setscale time
+  wrdata wave_{$run}.txt outp outn o1p o1n o1cs det det2 vsw tail_boost cascode_boost
+end
+
+* settling error
+setplot $normal_plot
+let e2 = abs(got2 - {$long_plot}.ref2)/1.2*100
+let e3 = abs(got3 - {$long_plot}.ref3)/1.2*100
 let error_pct = e2
 if e3 > e2
   let error_pct = e3
 end
-let o1cm_peak_mv = vecmax(dev)*1000
-let boost_off_ns = vecmax(ton)*1e9
-let slew_p_vus = 0.2/(bp2-bp0)/1e6
-let slew_n_vus = 0.2/(bn2-bn0)/1e6
-let slew_plain_p_vus = 0.2/(tran2.pp2-tran2.pp0)/1e6
-let slew_plain_n_vus = 0.2/(tran2.pn2-tran2.pn0)/1e6
-let boost_ratio_p = slew_p_vus/slew_plain_p_vus
-let boost_ratio_n = slew_n_vus/slew_plain_n_vus
-print error_pct e2 e3 o1cm_peak_mv boost_off_ns slew_p_vus slew_n_vus slew_plain_p_vus slew_plain_n_vus boost_ratio_p boost_ratio_n
+
+* boost timing
+* The boost never fires at some corners, so its turn-on is a vector search that gives 9999
+* there, where a measure would fail and void the run.
+let itail = abs(@n.xst.xota.xmt.nsg13_lv_pmos[ids])
+let on    = (tail_boost ge {$forced_plot}.tail_peak/2) * window
+let late  = (((tail_boost gt 0.01*itail) + (cascode_boost gt 0.01*itail)) gt 0) * window
+let boost_on_ns  = 9999
+if vecmax(on) > 0
+  let boost_on_ns = vecmin(on*(time - 441.7n) + (1 - on))*1e9
+end
+let boost_off_ns = 0
+if vecmax(late) > 0
+  let boost_off_ns = vecmax(late*(time - 441.7n))*1e9
+end
+
+* slews
+let slew_p_vus        = slew_p
+let slew_n_vus        = slew_n
+let slew_plain_p_vus  = {$plain_plot}.slew_p
+let slew_plain_n_vus  = {$plain_plot}.slew_n
+let slew_forced_p_vus = {$forced_plot}.slew_p
+let slew_forced_n_vus = {$forced_plot}.slew_n
+let boost_ratio_p     = slew_p_vus/slew_plain_p_vus
+let boost_ratio_n     = slew_n_vus/slew_plain_n_vus
+let forced_ratio_p    = slew_forced_p_vus/slew_plain_p_vus
+let forced_ratio_n    = slew_forced_n_vus/slew_plain_n_vus
+
+* detector reference and window
+let o1cm = (v(xst.xota.o1p) + v(xst.xota.o1n))/2
+meas tran o1cm_start find o1cm at=441.7n
+meas tran o1cs_start find v(xst.xota.o1cs) at=441.7n
+meas tran det2_end find v(xst.xota.det2) at=439.4n
+meas tran o1dm_end find o1dm at=499.5n
+let o1cm_peak_mv = vecmax(abs(o1cm - o1cm_start)*window)*1000
+let o1cs_err_mv  = (o1cs_start - o1cm_start)*1000
+let det2_end_v   = det2_end
+let o1dm_slew_mv = {$plain_plot}.o1dm_peak*1000
+let o1dm_end_mv  = o1dm_end*1000
+
+* settling
+let settle_ns       = settle
+let settle_plain_ns = {$plain_plot}.settle
+
+print error_pct e2 e3 boost_ratio_p boost_ratio_n forced_ratio_p forced_ratio_n
+print boost_on_ns boost_off_ns o1cm_peak_mv o1cs_err_mv det2_end_v o1dm_slew_mv o1dm_end_mv
+print slew_p_vus slew_n_vus slew_plain_p_vus slew_plain_n_vus slew_forced_p_vus slew_forced_n_vus
+print settle_ns settle_plain_ns
 .endc
 .end

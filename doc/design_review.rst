@@ -1,0 +1,157 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  review findings, their fixes and checks
+.. ----------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1 Findings
+==========
+
+The plan was reviewed before any circuit (R1 to R12), the first cut and the revised boost plan
+after it (S1, S2, R13 to R21). Table 1 lists every finding with its failing case, its severity, the
+fix or the reason for none, and the test or run that covers it. Severity is high where a binding
+row or the single-state proof fails, medium where a budget or a project row fails, and low where
+only a measurement is at risk. Figures are from the schematic; each names its run, and the README
+table gives the sign-off figures.
+
+.. list-table:: Table 1. Review findings
+   :header-rows: 1
+   :widths: 5 28 8 34 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - Transmission gates barely conduct at mid-rail at slow_cold
+     - high
+     - Plain TG with a 0.35 µm NMOS (lowest threshold of a short device) and a 0.13 µm PMOS; φ2
+       switch 615 Ω at mid-rail at slow_cold; eq TG 3/0.35 + 4/0.13 µm
+     - bench tg at every corner
+   * - R2
+     - A tail-only boost injects common mode into o1
+     - high
+     - Cascode-stage boost on the same vsw, steered by a quarter-size input pair; sinks carry the
+       tail and the tail boost; M29 at the sensed o1 common mode
+     - settle: o1cm_peak_mv, slews with and without the boost
+   * - R3
+     - Boost turn-off not bounded
+     - medium
+     - vsw restored in every φ1, and recharged after each firing by a bias-defined 8 µA source
+       (XMramp), which ends the boost about 10 ns after it fires whatever the detector does
+     - project row boost_off (settle boost_off_ns ≤ 20 ns), every corner and 8 samples at typ
+       and fast
+   * - R4
+     - Wake from rail states erased before the loops run
+     - high
+     - Kit switches force o1p, o1n and vsw until the first φ2 start after hold falls
+     - wake, starts 0 to 8, prints o1p_rel, o1n_rel, vsw_rel
+   * - R5
+     - The return map could not see the boost loop
+     - high
+     - Loops broken at o1p and o1n together and apart, cm1o to cm1i, senp/senn; up and down sweeps;
+       hysteresis, a jump or non-convergence fails
+     - scripts/returnmap.py and its tests; bench returnmap (row single_state)
+   * - R6
+     - Power-down counted the reference pin; leakage rule backwards
+     - high
+     - iref pulled to vdd and cut from its diode; every path cut by a short-L device
+     - pd: current_ua, iref_ua at fast, 85 C
+   * - R7
+     - Wake schedule missed its own budget
+     - medium
+     - Sync at edges 1 and 2, bias_en 2, amp_en and hold 3, hold released 5, ready 8
+     - wake, en just after and before an edge
+   * - R8
+     - Simulator error near the figures
+     - medium
+     - Gear, reltol 1e-4, vntol 1 µV, chgtol 1e-16; samples read on the load before its bottom-plate
+       switch opens; sfdr keeps 100 ps steps around its sampling instants only
+     - recorded runs with tolerances divided by 10 (settle, sfdr)
+   * - R9
+     - Two NMOS cascodes on one bias line
+     - high
+     - vbnc2 added
+     - loop: a0_db
+   * - R10
+     - CI run time
+     - medium
+     - Only transfer and wake co-simulate the sequencer; sfdr 384 s in place of 619 s at typ
+     - .ci/run prints each bench's time
+   * - R11
+     - Gain budget arithmetic
+     - low
+     - A0 budget 74 dB
+     - loop: a0_db
+   * - R12
+     - Loop bench operating point
+     - low
+     - Summing nodes held by a low-pass servo (R20)
+     - loop: tail_vsd_mv, o1cm_mv
+   * - S1
+     - A boost that never turns on passes every row
+     - high
+     - Project rows on the boosted over plain slew of each output, ≥ 2.5
+     - project rows boost_ratio_p and boost_ratio_n, every corner and 8 samples at typ and fast
+   * - S2
+     - With the clock stopped as en falls, the stage stays powered
+     - medium
+     - en low clears every flop of wake_seq asynchronously
+     - tests/test_wake_seq.py (Icarus)
+   * - R13
+     - The boost never fires where the NMOS-only o1cs refresh does not conduct (slow_cold and
+       three crossings)
+     - high
+     - o1cs refreshed through two TGs (0.3/0.13 µm each side) on eq and eqb
+     - settle: o1cs_err_mv within 1 mV at every corner; the crossings run
+   * - R14
+     - The boost comes after the slew it should speed up (3.9 ns against a 4.4 ns plain step)
+     - high
+     - Thesis regime: tail 40 µA, Cc 0.72 pF, plain slew 25 to 33 V/µs; detector in weak
+       inversion on a shared 24 µA tail with a fast mirror, and a skewed gain stage. The
+       five-times turn-on budget is still missed (about 2 ns against a 5 to 8 ns plain step)
+     - project rows boost_ratio_p/n; settle prints boost_on_ns
+   * - R15
+     - Window, threshold, reference and matching budgets did not fit together
+     - high
+     - Window widened by halving the class-AB current (slewing o1 DM/2 52 to 80 mV against 9 to
+       12 mV static); threshold 23 to 34 mV by the mirror ratio M = 3; threshold sigma 5.1 mV,
+       so the 4 sigma stack does not fit at slow_cold, and the rows under mismatch stand instead
+     - idle boost_pct, 20 samples; settle under 8 samples at typ and fast; det2_end_v
+   * - R16
+     - A matched M29 loads the o1 common-mode sense
+     - medium
+     - M29 shares its tail with M30 and M31, so its source follows a common-mode move and its gate
+       draws little charge from the 54 fF sense capacitors
+     - settle: o1cm_peak_mv, boost_off_ns; loop margins
+   * - R17
+     - A boost held on by a tripped detector corrupts the sample
+     - high
+     - XMramp recharges Cb after every firing: the boost ends within 20 ns whatever the detector's
+       state
+     - project rows settling_mismatch and boost_off_mismatch
+   * - R18
+     - A mid-window threshold fires in linear settling; the boosted loop must keep the margins
+     - high
+     - Cc 0.72 pF and a tail boost of 1.5 × tail
+     - project rows pm_diff_boost, pm_cm1_boost, pm_cm2_boost at every corner
+   * - R19
+     - The slew figure read a fixed window that a shifted output misses
+     - medium
+     - Each output's slew taken between 20 % and 80 % of its own step in every run; a missing
+       crossing voids the run
+     - settle at every corner and the crossings
+   * - R20
+     - The loop bench cannot run under mismatch
+     - medium
+     - Low-pass servo below 1 Hz on the summing nodes; phases wrapped to ±180°
+     - project rows pm_diff_mismatch, pm_cm1_mismatch, pm_cm2_mismatch (8 samples at fast)
+   * - R21
+     - A0 below its budget at the slow corners
+     - medium
+     - Not met: 63 to 73 dB. Folding sinks of 120 µA gave 70 to 79 dB but starved the slewing
+       o1 swing at slow; the porting note states the cost
+     - loop a0_db at every corner; the crossings run
