@@ -37,7 +37,7 @@ check: test signoff
 
 # signoff sim exits 1 while a row is missed, so the plot's own checks decide the status
 plots: deps
-	-$(SIGNOFF) sim signoff/furrow-slew.toml settle --corner typ
+	-$(SIGNOFF) sim signoff/furrow-slew.toml settle --corner typ --samples 0
 	$(PYTHON) scripts/plot_boost.py build/signoff/furrow-slew.sim.settle/spec/settle/typ --corner typ --out doc/boost_slew.png
 
 crossings: deps rtl

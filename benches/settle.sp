@@ -96,6 +96,15 @@ Xld    outp outn ldp ldn topp topn ph2n ph2l vcm vdd 0 nextstage
 *-------------------------------------------------------------------------------
 * Probes
 *-------------------------------------------------------------------------------
+* The long run steps up to 1 ns. This source, connected to nothing, puts a corner every 100 ps
+* around the long run's reads (897.4, 1544.5 and 1545.3 ns), so the step stays at or under 100 ps
+* there. The short runs keep a 100 ps step throughout.
+Vguard    guard         0            pwl(0 0
++ 896.8n 0 896.9n 0 897.0n 0 897.1n 0 897.2n 0 897.3n 0 897.4n 0 897.5n 0 897.6n 0 897.7n 0
++ 897.8n 0 897.9n 0 898.0n 0 1543.9n 0 1544.0n 0 1544.1n 0 1544.2n 0 1544.3n 0 1544.4n 0
++ 1544.5n 0 1544.6n 0 1544.7n 0 1544.8n 0 1544.9n 0 1545.0n 0 1545.1n 0 1545.2n 0 1545.3n 0
++ 1545.4n 0 1545.5n 0 1545.6n 0 1545.7n 0 1545.8n 0 1545.9n 0)
+
 * vsw held at vddb in run plain and at vss in run forced, by kit switches off in the other runs
 XMplain   xst.xota.vsw  gate_plain   vddb  vddb  sg13_lv_pmos  w=2u  l=0.13u
 Vplain    gate_plain    0            {vdd*(1 - plain)}
@@ -121,7 +130,7 @@ define level(start, stop, share)  start + share*(stop - start)
 * long run
 alterparam stretch=10
 reset
-tran 0.1n 1.55u 0 0.1n
+tran 0.1n 1.55u 0 1n
 set long_plot = $curplot
 let ld = v(ldp) - v(topp) - v(ldn) + v(topn)
 meas tran ref2 find ld at=897.4n

@@ -129,6 +129,7 @@ XM33    det   d29    vddb vddb sg13_lv_pmos w=5.7u l=0.5u        $ M = 2.85: tri
 *-------------------------------------------------------------------------------
 XMG1    detb  det    vddb vddb sg13_lv_pmos w=4u l=0.5u          $ trips 0.17 V under det's rest at every corner
 XMG2    detb  vbnl   vss  vss  sg13_lv_nmos w=0.5u l=1u          $ 1 uA: detb at vss at rest
+XMGd    detb  ampb   vss  vss  sg13_lv_nmos w=0.3u l=0.13u       $ power-down: detb would float, the inverter conduct
 XMG3    det2  detb   vddb vddb sg13_lv_pmos w=0.5u l=0.13u       $ skewed low, det2 falls early
 XMG4    det2  detb   vss  vss  sg13_lv_nmos w=2u l=0.13u
 XCb     det2  vsw    cap_cmim w=10u l=10u                        $ Cb 150 fF: the boost loop is open at DC

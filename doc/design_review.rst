@@ -69,8 +69,8 @@ table gives the sign-off figures.
      - Simulator error near the figures
      - medium
      - Gear, reltol 1e-4, vntol 1 µV, chgtol 1e-16; samples read on the load before its bottom-plate
-       switch opens; sfdr keeps 100 ps steps around its sampling instants only
-     - recorded runs with tolerances divided by 10 (settle, sfdr)
+       switch opens; sfdr and settle's long run keep 100 ps steps around their sampling instants only
+     - recorded runs with tolerances divided by 10 (settle, sfdr), doc/notes/sfdr-speed.md
    * - R9
      - Two NMOS cascodes on one bias line
      - high
@@ -79,7 +79,8 @@ table gives the sign-off figures.
    * - R10
      - CI run time
      - medium
-     - Only transfer and wake co-simulate the sequencer; sfdr 384 s in place of 619 s at typ
+     - Only transfer and wake co-simulate the sequencer; sfdr 384 s in place of 619 s at typ, and
+       settle's long run at a 1 ns step away from its reads
      - .ci/run prints each bench's time
    * - R11
      - Gain budget arithmetic
@@ -136,8 +137,9 @@ table gives the sign-off figures.
    * - R18
      - A mid-window threshold fires in linear settling; the boosted loop must keep the margins
      - high
-     - Cc 0.72 pF and a tail boost of 1.5 × tail
-     - project rows pm_diff_boost, pm_cm1_boost, pm_cm2_boost at every corner
+     - Cc 0.72 pF and a tail boost of 1.5 × tail. Short at fast and hot (45.7° at ff 1.32 V
+       85 C, crossings run); Cc 0.85 pF gave 50.5°. Kept as the row pm_diff_boost_hot, pending
+     - project rows pm_diff_boost, pm_cm1_boost, pm_cm2_boost at every corner, pm_diff_boost_hot
    * - R19
      - The slew figure read a fixed window that a shifted output misses
      - medium

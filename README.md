@@ -9,9 +9,11 @@ fully-differential operational amplifier" (Chapters 2 to 4), with slew-rate enha
 transient feedback in its loop-breaking form: a DC-blocking capacitor Cb between the slewing
 detector and the dynamic sources' switch node vsw, so that the boost loop is open at DC.
 
-This is the first cut: every block as hand-written transistors, working at the typical corner,
-with a bench for every transistor row. Corners, mismatch, layout, the real-number model, the
-sequencer's own bench and flow come next (signoff/pending lists all that is open).
+Every block is hand-written transistors, closed at the four corners and under fixed-seed mismatch
+on the schematic. The first stage runs in the thesis's regime: a 40 µA tail gives a plain slew of
+25 to 33 V/µs per output, and the boost, a weak-inversion detector on the first-stage outputs with a
+built-in threshold, carries a full-scale step at three to five times that. Layout, the real-number
+model, the sequencer's own bench and flow come next (signoff/pending lists all that is open).
 
 ## Block diagram
 
@@ -36,39 +38,50 @@ vsw xp xn det.
 
 ## Results
 
-First-cut schematic (transistors, kit junction areas, estimated wire loads); no layout yet. Each
-figure names its bench and corner; all come from `signoff sim signoff/furrow-slew.toml BENCH
---corner C` runs of this tree, or the `signoff run` whose table is in
-build/signoff/furrow-slew/spec/table.md after `make check`.
+Schematic throughout (transistors, kit junction areas, estimated wire loads); no layout yet. The
+figures come from the `signoff run signoff/furrow-slew.toml` that `.ci/run` made on a clean clone of
+commit 5444f12 (corners typ, slow, slow_cold and fast; fixed-seed mismatch where a row says so);
+its table is build/signoff/furrow-slew/spec/table.md. "Worst" is over the corners and samples the
+row holds, and "Range" spans them. The crossings of the specification's ranges are in doc/notes/crossings.md.
 
-Figures below come from the `signoff run signoff/furrow-slew.toml` that `.ci/run` made on a clean
-clone of commit 44c0e66 (2026-12-24; schematic; corners typ, slow, slow_cold and fast); its
-table is build/signoff/furrow-slew/spec/table.md. "Worst" is over the corners the row holds.
-
-| Row (limit) | Bench | Typ | Worst (corner) | Status |
+| Row (limit) | Bench | Range | Worst (where) | Status |
 |---|---|---|---|---|
-| transfer_typ, transfer: gain-of-two error (≤ 0.25 %) | transfer | 0.026 % | 0.059 % (slow_cold) | met |
-| settling: error at the end of φ2, full-scale step (≤ 0.1 %) | settle | 0.0030 % | 0.0031 % (slow) | met on the schematic; the row asks for the extracted core (layout pending) |
-| wake: enable to first correct output, nine start states (≤ 1000 ns) | wake | 682.4 ns, every start | 807.4 ns (slow, start 5) | met |
-| pm_diff (≥ 55°) | loop | 75.0° | 73.7° (fast) | met |
-| pm_cm1 (≥ 50°) | loop | 69.6° | 62.2° (fast) | met |
-| pm_cm2 (≥ 50°) | loop | 126° | 122° (fast) | met |
-| boost_iq: boost quiescent current (≤ 5 %) | idle | 1.68 % | 1.90 % (slow) | met |
-| sfdr (≥ 62 dBc, typ) | sfdr | 74.3 dBc | — | met |
-| pd_current (≤ 2 µA, fast, 85 C) | pd | — | 0.67 µA (fast, 85 C) | met |
-| active_power (≤ 2.6 mW) | transfer | 1.18 mW | — | met |
-| single_state: crossings of each loop (= 1) | returnmap | 1 | 1 at every corner | met; the planted fault (Cb shorted) gives 2 at slow and is caught |
-| boost_ratio_p/n, project rows: boosted over plain slew (≥ 2.5) | settle | 1.18 / 1.30 | 1.00 (slow_cold: the boost does not fire) | **unmet**, pending |
-| offset_sigma, stretch (≤ 3 mV) | offset, 30 samples | 2.93 mV | — | met (stretch) |
-| sfdr_corners, stretch (≥ 62 dBc) | sfdr | 74.3 dBc | 57.2 dBc (slow_cold; 61.4 at slow) | missed (stretch, gates nothing) |
+| transfer_typ: gain-of-two error (≤ 0.25 %) | transfer | 0.04338…0.04338% | 0.04338% (typ) | met |
+| transfer (≤ 0.25 %) | transfer | 0.03115…0.09633% | 0.09633% (slow) | met |
+| settling: error at the end of φ2 (≤ 0.1 %) | settle | 0.002333…0.003242% | 0.003242% (slow_cold) | met |
+| wake: nine start states (≤ 1000 ns) | wake | 682.4…807.4ns | 807.4ns (typ start=6) | met |
+| pm_diff (≥ 55°) | loop | 76.03…78.1° | 76.03° (slow) | met |
+| pm_cm1 (≥ 50°) | loop | 59.86…75.88° | 59.86° (fast) | met |
+| pm_cm2 (≥ 50°) | loop | 64.33…78.47° | 64.33° (fast) | met |
+| boost_iq (≤ 5 %) | idle | 2.73…3.128% | 3.128% (slow_cold) | met |
+| sfdr, typ (≥ 62 dBc) | sfdr | 73.78…73.78 dBc | 73.78 dBc (typ) | met |
+| pd_current, fast 85 C (≤ 2 µA) | pd | 0.6287…0.6287 µA | 0.6287 µA (fast temp=85) | met |
+| active_power, typ (≤ 2.6 mW) | transfer | 0.8227…0.8227 mW | 0.8227 mW (typ) | met |
+| single_state (= 1) | returnmap | 1…1 | 1 (typ) | met |
+| boost_ratio_p, project (≥ 2.5) | settle | 3.375…4.716 | 3.375 (slow) | met |
+| boost_ratio_n, project (≥ 2.5) | settle | 3.551…4.175 | 3.551 (slow_cold) | met |
+| boost_off, project (≤ 20 ns) | settle | 12.12…15.35 ns | 15.35 ns (slow) | met |
+| pm_diff_boost, project (≥ 55°) | loop | 59.22…65.16° | 59.22° (fast) | met |
+| pm_cm1_boost, project (≥ 50°) | loop | 60.67…76.8° | 60.67° (fast) | met |
+| pm_cm2_boost, project (≥ 50°) | loop | 65.11…78.67° | 65.11° (fast) | met |
+| pm_diff_boost_hot, project (≥ 55°) | loop | — | — | not in the run |
+| boost_iq_mismatch, 20 samples (≤ 5 %) | idle | 2.644…4.567% | 4.567% (typ sample 12) | met |
+| settling_mismatch, 8 samples (≤ 0.1 %) | settle | 0.00035…0.005792% | 0.005792% (typ sample 8) | met |
+| boost_ratio_p_mismatch, 8 samples (≥ 2.5) | settle | 1…5.02 | 1 (typ sample 4) | **missed**, pending |
+| boost_ratio_n_mismatch, 8 samples (≥ 2.5) | settle | 1…4.527 | 1 (typ sample 4) | **missed**, pending |
+| boost_off_mismatch, 8 samples (≤ 20 ns) | settle | 0…14.83 ns | 14.83 ns (typ sample 7) | met |
+| pm_diff_mismatch, 8 samples (≥ 55°) | loop | 76.55…78.32° | 76.55° (fast sample 2) | met |
+| pm_cm1_mismatch, 8 samples (≥ 50°) | loop | 54.27…61.93° | 54.27° (fast sample 1) | met |
+| pm_cm2_mismatch, 8 samples (≥ 50°) | loop | 63.41…67.19° | 63.41° (fast sample 7) | met |
+| offset_sigma, stretch (≤ 3 mV) | offset | 4.609…4.609 mV | 4.609 mV (typ, sigma of 30 samples) | **missed** (stretch) |
+| sfdr_corners, stretch (≥ 62 dBc) | sfdr | 58.66…82.42 dBc | 58.66 dBc (slow_cold) | **missed** (stretch) |
 | model_agreement, seq_* | — | — | — | not built yet, pending |
 
-Other figures from the same run (schematic, typ unless named): A0 74.5 dB (67.8 at slow, 68.6 at
-slow_cold: under the 74 dB budget there); dm loop crossover 82 MHz; o1 common-mode peak while
-boosted 24.9 mV; boost off 18.0 ns into φ2 (19.4 at fast); slew 78 / 82 V/µs boosted against
-66 / 63 V/µs with the boost held off. From `signoff sim` runs: φ2 switch Ron 615 Ω at mid-rail at
-slow_cold (bench tg); ota current 0.90 mA (bench idle); power-down iref pin current 0.9 nA at
-fast, 85 C (bench pd). CI took 1271 s on 8 cores, 7473 s of bench run time.
+Other figures from the same run (typ unless named): A0 69.1 dB (62.8 at slow, 65.3 at slow_cold,
+73.4 at fast; budget 74 dB, porting note section 5); dm loop crossover 43 MHz (32 at slow); plain
+slew 27.4 / 25.8 V/µs per output, boosted 129 / 106 V/µs; boost on 2.9 ns and off 13.3 ns into φ2;
+settle_ns 14.3 boosted against 24.4 plain; ota current 0.62 mA (bench idle). The boost's waveforms
+at typ are in doc/boost_slew.png (`make plots`, bench settle). CI time: about 1900 s on 8 cores, 13302 s of bench run time.
 
 Noise: not estimated yet (ngspice's .noise of the amplifier core is on the pending list; the noise
 of this clocked circuit will be an estimate from .noise, said so).
@@ -81,7 +94,7 @@ Icarus Verilog 13, Python 3 with pip):
     make sim      # builds the sequencer image, runs the typical transfer and settle benches, prints their figures
     make check    # the project's tests (pytest), then `signoff run` on every configuration in signoff/
 
-`.ci/run` installs what the project uses (make and patch from Debian, numpy and pytest from PyPI),
+`.ci/run` installs what the project uses (make and patch from Debian, numpy, pytest and matplotlib from PyPI),
 checks that the machine's ngspice, Icarus, signoff and kit are there, calls `make check`, and prints
 the time of each bench run.
 
@@ -98,7 +111,10 @@ SIGNOFF OPEN means that everything that failed is in signoff/pending.
   returnmap.toml: the loops of the return-map tool; wake_seq_cosim.inc: the co-simulated sequencer)
 - rtl/ — wake_seq.sv and rtl.mk (its Icarus image for ngspice's d_cosim)
 - scripts/ — returnmap.py (return-map tool), spectrum.py (SFDR of a coherent record),
-  bench_times.py (CI's bench times)
+  bench_times.py (CI's bench times), plot_boost.py (the boost's waveforms), crossings.py (the
+  crossings run)
+- crossings/ — the configuration of the corner crossings, run by `make crossings` outside CI
 - signoff/ — the configuration, the locked limits' copy, pending
 - tests/ — pytest tests; cases/ (inputs the project writes), faults/ (planted test bugs)
-- doc/ — review.md (review table), porting.md (porting note), notes/ (design failures)
+- doc/ — design_review.rst (review table), porting.md (porting note), notes/ (design failures),
+  boost_slew.png (the boost's waveforms at typ, made by `make plots`)

@@ -56,3 +56,18 @@ sensing devices and the boost never fired. The sensing devices stay at 8/0.5 µm
 error, the corner drift and 4 sigma) does not fit inside it at slow_cold; the rows under mismatch are
 held instead, and the ramp on vsw bounds a boost that a low-threshold sample holds on.
 
+
+## 7. The mismatch samples at both ends of the threshold
+
+The rows boost_ratio_p/n_mismatch (8 samples at typ and at fast) are the record of three attempts on
+this detector, each a `signoff sim ... settle --samples` run:
+
+| Attempt | Tail, M | Failing samples | Worst ratio |
+|---|---|---|---|
+| 1 | 16 µA, 3 | typ sample 1 fires at 6.5 ns | 2.0 |
+| 2 | 24 µA, 3 | fast sample 1 fires at 6.6 ns; idle sample 12 fires at rest, boost_pct 6.2 % (row 5 %) | 1.5 |
+| 3 | 16 µA, 2.85 | typ and fast sample 4 tripped at rest (det2 low at the end of phase 1, so Cb sees no edge and the boost never fires); fast sample 1 at 4.7 ns | 1.0 |
+
+The third stands: every other row under mismatch is met with it. A lower M moves the slow samples
+in and the tripped ones out, and a higher one the reverse; the threshold's sigma (about 6 mV) is
+wider than the room between them. The rows stay in signoff/pending with the third attempt's figures.

@@ -76,3 +76,20 @@ comments only.
 | slow | 61.4 | 61.405 | — | 310 |
 | slow_cold | 57.2 | 57.247 | — | 349 |
 | fast | 83.070 | 83.040 | 597 | 404 |
+
+## 4 The settle bench's long run
+
+The settle bench's long run (1.55 µs, amplify phases ten times longer) now runs with a maximum step
+of 1 ns, with a guard source putting corners every 100 ps around its three reads (897.4, 1544.5 and
+1545.3 ns). The plain, forced and normal runs keep a 0.1 ns step throughout. Table 4 gives
+`signoff sim signoff/furrow-slew.toml settle --corner typ --samples 0` on the schematic of commit
+5444f12, each in its own copy of the tree while other runs shared the machine.
+
+| Run | error_pct | boost_ratio_p | boost_ratio_n | boost_off_ns | Wall time (s) |
+|---|---|---|---|---|---|
+| 0.1 ns throughout | 0.0023333 | 4.7163 | 4.1097 | 13.297 | about 290 |
+| long run at 1 ns, guarded | 0.0023333 | 4.7163 | 4.1097 | 13.297 | 137 |
+| tolerances ÷ 10, 0.1 ns throughout | 0.0023250 | 4.7198 | 4.1104 | 13.354 | 354 |
+
+Against the tolerance run, error_pct moves by 0.0000083 % with 0.0977 % of margin to the 0.1 %
+limit, and the boost ratio by 0.004 with 2.2 of margin to 2.5.
