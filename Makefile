@@ -1,11 +1,6 @@
-# furrow-slew: build, simulate and sign off.
-#   make sim     the typical transfer and settle benches, with their figures
-#   make check   the project's tests, then `signoff run` on every configuration in signoff/
-#   make rtl     the wake sequencer's Icarus image for ngspice's d_cosim (rtl/rtl.mk)
-#   make test    the project's tests alone
-#   make plots   the boost's waveforms at typ (doc/boost_slew.png)
-#   make crossings  every short bench at the six corner crossings, outside CI (build/crossings/table.md)
-# signoff is the project's sign-off command (installed on the machine; `signoff help`).
+# ------------------------------------------------------------------------------
+# Makefile  furrow-slew build, benches and sign-off
+# ------------------------------------------------------------------------------
 
 PYTHON ?= python3
 SIGNOFF ?= signoff

@@ -111,9 +111,10 @@ table gives the sign-off figures.
    * - R14
      - The boost comes after the slew it should speed up (3.9 ns against a 4.4 ns plain step)
      - high
-     - Thesis regime: tail 40 µA, Cc 0.72 pF, plain slew 25 to 33 V/µs; detector in weak
+     - Thesis regime: tail 40 µA, Cc 0.72 pF, plain slew 21 to 33 V/µs (CI run of 7a02da5); detector in weak
        inversion on a shared 24 µA tail with a fast mirror, and a skewed gain stage. The
-       five-times turn-on budget is still missed (about 2 ns against a 5 to 8 ns plain step)
+       five-times turn-on budget is still missed (boost on 2.2 to 5.2 ns against a plain 20 to 80 % step
+       of about 6.5 to 9.3 ns)
      - project rows boost_ratio_p/n; settle prints boost_on_ns
    * - R15
      - Window, threshold, reference and matching budgets did not fit together

@@ -41,8 +41,9 @@ Table 1. First stage and boost against the first cut.
 | o1cs refresh | NMOS only | transmission gates on eq and eqb | conducts at every corner |
 | End of the boost | slow pull-up, τ ≥ 100 ns | 8 µA from vbpl recharges Cb | ends the boost whatever the detector does |
 
-Measured in the study runs of doc/notes/boost-window.md, the choice gives a plain slew of 25 to
-33 V/µs per output and a window (slewing o1 DM/2 against the static o1 DM/2 of a full-scale
+In the CI run of 7a02da5 the choice gives a plain slew of 21 to 33 V/µs per output and a boosted
+slew of 75 to 152 V/µs (bench settle, four corners). The study runs of doc/notes/boost-window.md gave
+a window (slewing o1 DM/2 against the static o1 DM/2 of a full-scale
 output) of 52 to 80 mV against 9 to 12 mV over the four corners. The CI figures of the settle bench
 are in README.
 

@@ -71,3 +71,10 @@ this detector, each a `signoff sim ... settle --samples` run:
 The third stands: every other row under mismatch is met with it. A lower M moves the slow samples
 in and the tripped ones out, and a higher one the reverse; the threshold's sigma (about 6 mV) is
 wider than the room between them. The rows stay in signoff/pending with the third attempt's figures.
+
+## 8. Offset sigma, a stretch row, moved the wrong way
+
+The offset bench over 30 samples at typ gave 4.6 mV (CI run of 7a02da5) against 2.93 mV for the
+first cut, over the stretch row's 3 mV. The tail went from 80 to 40 µA, so the input pair's gm fell
+and the mismatch of the sinks and top sources weighs more at the input; the run does not separate
+the contributions. The stretch row gates nothing and stays printed as missed.
