@@ -112,7 +112,7 @@ table gives the sign-off figures.
      - The boost comes after the slew it should speed up (3.9 ns against a 4.4 ns plain step)
      - high
      - Thesis regime: tail 40 µA, Cc 0.72 pF, plain slew 21 to 33 V/µs (CI run of 7a02da5); detector in weak
-       inversion on a shared 24 µA tail with a fast mirror, and a skewed gain stage. The
+       inversion on a shared 16 µA tail with a fast mirror, and a skewed gain stage. The
        five-times turn-on budget is still missed (boost on 2.2 to 5.2 ns against a plain 20 to 80 % step
        of about 6.5 to 9.3 ns)
      - project rows boost_ratio_p/n; settle prints boost_on_ns
@@ -120,7 +120,8 @@ table gives the sign-off figures.
      - Window, threshold, reference and matching budgets did not fit together
      - high
      - Window widened by halving the class-AB current (slewing o1 DM/2 52 to 80 mV against 9 to
-       12 mV static); threshold 23 to 34 mV by the mirror ratio M = 3; threshold sigma 5.1 mV,
+       12 mV static, study runs of the boost-window note); threshold 21 to 26 mV of o1 DM/2 by the mirror
+       ratio M = 2.85 and sigma 6.1 mV (DC sweep of the detector alone, 30 seeds at typ),
        so the 4 sigma stack does not fit at slow_cold, and the rows under mismatch stand instead
      - idle boost_pct, 20 samples; settle under 8 samples at typ and fast; det2_end_v
    * - R16
@@ -155,6 +156,6 @@ table gives the sign-off figures.
    * - R21
      - A0 below its budget at the slow corners
      - medium
-     - Not met: 63 to 73 dB. Folding sinks of 120 µA gave 70 to 79 dB but starved the slewing
+     - Not met: 62.8 to 73.4 dB (CI run of 7a02da5). Folding sinks of 120 µA gave 70 to 79 dB but starved the slewing
        o1 swing at slow; the porting note states the cost
      - loop a0_db at every corner; the crossings run

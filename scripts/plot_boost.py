@@ -8,6 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from wrdata import read_rows  # noqa: E402
+
 COLUMNS = ("time", "outp", "outn", "o1p", "o1n", "o1cs", "det", "det2", "vsw",
            "tail_boost", "cascode_boost")
 RUNS = (("normal", "boosted", "C0", 3), ("plain", "plain", "C1", 2), ("forced", "forced", "C2", 2))
@@ -26,25 +29,7 @@ class WaveError(Exception):
 def read_wave(path):
     """The columns of one run's wrdata file, by name, checked."""
     path = Path(path)
-    if not path.is_file():
-        raise WaveError(f"{path} is missing")
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines:
-        raise WaveError(f"{path} is empty")
-
-    names = tuple(lines[0].split())
-    if names != COLUMNS:
-        raise WaveError(f"{path}: header {' '.join(names)!r}, expected {' '.join(COLUMNS)!r}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if len(words) != len(COLUMNS):
-            raise WaveError(f"{path} line {number}: {len(words)} columns, expected {len(COLUMNS)}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise WaveError(f"{path} line {number} is not numeric: {line.strip()!r}") from None
+    rows = read_rows(path, WaveError, "plot_boost", len(COLUMNS), header=COLUMNS)
     if len(rows) < 2:
         raise WaveError(f"{path}: {len(rows)} rows, too few for a waveform")
 

@@ -99,7 +99,7 @@ def rows_removed(lines):
 
 @pytest.mark.parametrize("damage, message", [
     (letter_in_number, "is not numeric"),
-    (column_dropped, "10 columns, expected 11"),
+    (column_dropped, "has 10 columns, not 11"),
     (header_renamed, "header"),
     (value_not_finite, "non-finite"),
     (row_repeated, "time does not increase"),

@@ -36,8 +36,8 @@ Table 1. First stage and boost against the first cut.
 | Class-AB quiescent current per output | 150 µA | 75 µA | wider o1 window |
 | Dynamic sources | 1 × tail each | 1.5 × tail each (60 µA) | 2 × tail cost the boosted margin (52°) |
 | Folding sinks | 160 µA | 160 µA | 120 µA starved the slewing o1 swing at slow |
-| Detector | square law, grounded sources, 0.6/0.13 µm | weak inversion on a 24 µA shared tail, 8/0.5 µm | speed and a defined current |
-| Threshold mirror M32:M33 | 2.4 (2/1 and 4.8/1 µm) | 3 (2/0.5 and 6/0.5 µm) | mirror pole against mismatch |
+| Detector | square law, grounded sources, 0.6/0.13 µm | weak inversion on a 16 µA shared tail, 8/0.5 µm | speed and a defined current |
+| Threshold mirror M32:M33 | 2.4 (2/1 and 4.8/1 µm) | 2.85 (2/0.5 and 5.7/0.5 µm) | mirror pole against mismatch |
 | o1cs refresh | NMOS only | transmission gates on eq and eqb | conducts at every corner |
 | End of the boost | slow pull-up, τ ≥ 100 ns | 8 µA from vbpl recharges Cb | ends the boost whatever the detector does |
 
@@ -51,11 +51,12 @@ are in README.
 
 Equation 2.17's threshold, (√M − 1)·V_od, assumes a square-law device. Here M29, M30 and M31 share
 one tail and run in weak inversion, so the current of M30 and M31 against M29 grows as
-2 cosh(dm/nUt) and the detector trips where that ratio reaches the mirror ratio M = 3. The shared
+2 cosh(dm/nUt) and the detector trips where that ratio reaches the mirror ratio M = 2.85. The shared
 tail makes the currents independent of the o1 level, and M29's source follows a common-mode move,
-so its gate draws little charge from the 54 fF sense capacitors. A DC sweep of the detector alone
-at each corner's o1 common mode gives a threshold of 32 mV of o1 DM/2 at typ, 31 at slow, 26 at
-slow_cold and 30 at fast. Over 30 seeds at typ its sigma is 5.7 mV (lowest 19.6, highest 41.4 mV).
+so its gate draws little charge from the 54 fF sense capacitors. A DC sweep of the detector alone (a scratch deck of its
+devices, schematic, at each corner's o1 common mode) gives a threshold of 26 mV of o1 DM/2 at typ,
+25 at slow, 21 at slow_cold and 24 at fast; over 30 seeds at typ its sigma is 6.1 mV (lowest
+12.2, highest 35.2 mV).
 
 The threshold stack of the plan (twice the o1cs error, the corner drift and 4 sigma inside the
 window) does not fit at slow_cold with this sigma. Devices of 16/1 µm brought the sigma to 2.4 mV

@@ -10,7 +10,7 @@ The tail went from 80 to 40 µA so that the plain slew lasts longer and the boos
 In the study at typ, slow_cold and fast the boost then never fired: the first cut's square-law
 detector (0.6/0.13 µm devices near 100 mV of overdrive) gives only about 0.2 of its rest current in
 excess at 55 mV of o1 DM/2. Fix: the detector devices share a tail (16 µA) and run in weak inversion,
-where the excess grows as 2 cosh(dm/nUt); the threshold is the mirror ratio M = 3.
+where the excess grows as 2 cosh(dm/nUt); the threshold is the mirror ratio M (3, then 2.85 in item 7).
 
 ## 2. A slow mirror held the detector back
 
@@ -52,7 +52,8 @@ sigma of 7.0 mV with 8/0.5 µm sensing devices and a 1/0.25 µm mirror; the lowe
 mirror gave 2.4 mV, but in the study the boost then fired 5.9 ns into the phase at typ and 9.2 ns at
 slow, with ratios of 1.9 and 1.5. Cascodes under the large devices (gate vbnc) left no room for the
 sensing devices and the boost never fired. The sensing devices stay at 8/0.5 µm with a 2/0.5 and
-6/0.5 µm mirror, and the tail went to 24 µA for speed: sigma 5.7 mV, lowest of 30 samples 19.6 mV. The window's stack (twice the o1cs
+6/0.5 µm mirror: sigma 5.1 mV, lowest of 30 samples 19.3 mV (16 µA tail, M = 3; item 7 has
+the final M). The window's stack (twice the o1cs
 error, the corner drift and 4 sigma) does not fit inside it at slow_cold; the rows under mismatch are
 held instead, and the ramp on vsw bounds a boost that a low-threshold sample holds on.
 
@@ -78,3 +79,13 @@ The offset bench over 30 samples at typ gave 4.6 mV (CI run of 7a02da5) against 
 first cut, over the stretch row's 3 mV. The tail went from 80 to 40 µA, so the input pair's gm fell
 and the mismatch of the sinks and top sources weighs more at the input; the run does not separate
 the contributions. The stretch row gates nothing and stays printed as missed.
+
+## 9. The unbroken-boost fault no longer shows as a second return-map state
+
+With Cb shorted (tests/faults/boost_loop_unbroken.patch) the return-map bench gave one crossing for
+every loop at slow and slow_cold, and at typ and fast the cm1 loop's coarse sweep jumped (1.009 to
+0.590 V between x = 0.568 and 0.648 V at typ) while its refinement failed gmin stepping, so the tool
+reported the loop as not measured (`signoff sim` of returnmap on a patched copy, schematic). A run
+that cannot be measured is no catch. The settle bench at typ and slow_cold on the same copy showed
+the boost held on by the detector: boost_off_ns 20.7 and 24.7, boost ratio 1.06 and 1.20. Fix: the
+fault's `fails` names spec:boost_off, which it trips at every corner that fired.
