@@ -3,11 +3,14 @@
 # ------------------------------------------------------------------------------
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
+KLAYOUT ?= klayout
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim check test signoff deps plots crossings
+.PHONY: all sim check test signoff deps plots crossings layout rules
 all: rtl
 
 include rtl/rtl.mk
@@ -17,6 +20,8 @@ deps:
 	@command -v $(IVERILOG) >/dev/null || { echo "iverilog is missing"; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is missing"; exit 1; }
 	@$(PYTHON) -c "import numpy, pytest, matplotlib" || { echo "numpy, pytest and matplotlib are needed: pip install numpy pytest matplotlib"; exit 1; }
+	@command -v $(KLAYOUT) >/dev/null || { echo "klayout is missing"; exit 1; }
+	@$(PYTHON_EXE) -c "import klayout.db" || { echo "the klayout Python module is missing for $(PYTHON_EXE)"; exit 1; }
 
 sim: deps rtl
 	$(SIGNOFF) sim signoff/furrow-slew.toml transfer --corner typ
@@ -25,13 +30,26 @@ sim: deps rtl
 test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps rtl
+# The core's layout, drawn by script from the kit's PCells; never committed
+layout: build/gds/ota.gds
+build/gds/ota.gds: layout/ota.py cells/ota.spice
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -t -r layout/ota.py -rd netlist=cells/ota.spice -rd out=$@
+
+# The project's own check of LU.b and wide-line spacing on the drawn core
+rules: layout
+	$(PYTHON_EXE) layout/rules.py build/gds/ota.gds --top ota
+
+signoff: deps rtl layout
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
 
-check: test signoff
+check: test rules signoff
+
+doc/ota_layout.png: build/gds/ota.gds scripts/plot_layout.py
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -t -r scripts/plot_layout.py -rd gds=$< -rd png=$@
 
 # signoff sim exits 1 while a row is missed, so the plot's own checks decide the status
-plots: deps
+plots: deps doc/ota_layout.png
 	-$(SIGNOFF) sim signoff/furrow-slew.toml settle --corner typ --samples 0
 	$(PYTHON) scripts/plot_boost.py build/signoff/furrow-slew.sim.settle/spec/settle/typ --corner typ --out doc/boost_slew.png
 

@@ -4,6 +4,10 @@
 .include benches/env.inc
 .include cells/sc2x.spice
 .include cells/furrow_slew.spice
+* Blocks that a configuration leaves out of its cells (signoff/ota.toml lists the ota alone)
+.include cells/bias.spice
+.include cells/phdrv.spice
+.include cells/tg.spice
 
 * Plates behind open switches float in phase 1, and the operating point fails at slow_cold
 * without a shunt. The 1 GOhm moves a held 0.3 V sample by about 30 uV over 58 ns.
@@ -113,8 +117,20 @@ Vforced   gate_forced   0            {vdd*forced}
 
 .save v(outp) v(outn) v(ldp) v(ldn) v(topp) v(topn)
 .save v(xst.xota.o1p) v(xst.xota.o1n) v(xst.xota.o1cs) v(xst.xota.det) v(xst.xota.det2) v(xst.xota.vsw)
-.save @n.xst.xota.xmt.nsg13_lv_pmos[ids]
-.save @n.xst.xota.xmw1.nsg13_lv_pmos[ids] @n.xst.xota.xmw2.nsg13_lv_pmos[ids]
+* The extracted core numbers its devices anew, so the tail and the two dynamic sources are read
+* as the channel current of copies driven at the core's own node voltages (nominal copies: their
+* mismatch is not the core's).
+Etail_d   tail_d        0            xst.xota.tail  0  1
+Etail_g   tail_g        0            xst.xota.vbpl  0  1
+XMtail    tail_d        tail_g       vdd       vdd   sg13_lv_pmos  w=20u  l=0.5u   ng=2
+Ew1_d     w1_d          0            xst.xota.tail  0  1
+Ew1_g     w1_g          0            xst.xota.vsw   0  1
+Ew1_s     w1_s          0            xst.xota.ny1   0  1
+XMw1      w1_d          w1_g         w1_s      vddb  sg13_lv_pmos  w=10u  l=0.13u  ng=2
+Ew2_d     w2_d          0            xst.xota.ns    0  1
+Ew2_s     w2_s          0            xst.xota.ny2   0  1
+XMw2      w2_d          w1_g         w2_s      vddb  sg13_lv_pmos  w=10u  l=0.13u  ng=2
+.save @n.xmtail.nsg13_lv_pmos[ids] @n.xmw1.nsg13_lv_pmos[ids] @n.xmw2.nsg13_lv_pmos[ids]
 
 *-------------------------------------------------------------------------------
 * Runs
@@ -170,8 +186,8 @@ foreach plot $plain_plot $forced_plot $normal_plot
   let window        = (time gt 441.7n) * (time lt 499.8n)
   let o1dm          = abs(v(xst.xota.o1p) - v(xst.xota.o1n))/2
   let o1dm_peak     = vecmax(o1dm*window)
-  let tail_boost    = abs(@n.xst.xota.xmw1.nsg13_lv_pmos[ids])
-  let cascode_boost = abs(@n.xst.xota.xmw2.nsg13_lv_pmos[ids])
+  let tail_boost    = abs(@n.xmw1.nsg13_lv_pmos[ids])
+  let cascode_boost = abs(@n.xmw2.nsg13_lv_pmos[ids])
   let tail_peak     = vecmax(tail_boost*window)
 
   * slew of each output
@@ -238,7 +254,7 @@ end
 * boost timing
 * The boost never fires at some corners, so its turn-on is a vector search that gives 9999
 * there, where a measure would fail and void the run.
-let itail = abs(@n.xst.xota.xmt.nsg13_lv_pmos[ids])
+let itail = abs(@n.xmtail.nsg13_lv_pmos[ids])
 let on    = (tail_boost ge {$forced_plot}.tail_peak/2) * window
 let late  = (((tail_boost gt 0.01*itail) + (cascode_boost gt 0.01*itail)) gt 0) * window
 let boost_on_ns  = 9999

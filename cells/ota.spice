@@ -110,14 +110,14 @@ XMPo1n  o1n   ampb   vss  vss  sg13_lv_nmos w=0.3u l=0.13u
 *-------------------------------------------------------------------------------
 * Boost detector: o1p and o1n against the sensed o1 common mode
 *-------------------------------------------------------------------------------
-XCsp    o1p   o1cs   cap_cmim w=6u l=6u                          $ 54 fF each; M29's gate moves with its source
-XCsn    o1n   o1cs   cap_cmim w=6u l=6u                          $ on the shared tail, so o1cs follows the CM
+XCsp    o1cs  o1p    cap_cmim w=6u l=6u                          $ 54 fF each, o1cs follows the CM; bottom
+XCsn    o1cs  o1n    cap_cmim w=6u l=6u                          $ plates on o1, not on the sensed node
 XMcs    o1cs  vss    vo1ref vdd sg13_lv_pmos w=0.15u l=10u       $ DC tie only, about 9 MOhm
 XMcsp   o1cs  eq     o1p  vss  sg13_lv_nmos w=0.3u l=0.13u       $ refresh in every eq phase: TGs conduct at
 XMcsq   o1cs  eqb    o1p  vdd  sg13_lv_pmos w=0.3u l=0.13u       $ every corner, and their injection cancels
 XMcsn   o1cs  eq     o1n  vss  sg13_lv_nmos w=0.3u l=0.13u
 XMcsr   o1cs  eqb    o1n  vdd  sg13_lv_pmos w=0.3u l=0.13u
-XMDT    dtl   vbnl   vss  vss  sg13_lv_nmos w=8u l=1u            $ shared tail 16 uA: sets the detector's speed
+XMDT    dtl   vbnl   vss  vss  sg13_lv_nmos w=12u l=1u           $ shared tail 24 uA: fast enough with drawn wires
 XM29    d29   o1cs   dtl  vss  sg13_lv_nmos w=8u l=0.5u          $ weak inversion; 4 um2 for about 1 mV of Vt sigma
 XM30    det   o1p    dtl  vss  sg13_lv_nmos w=8u l=0.5u          $ M30 + M31 against M29 grows as 2 cosh(dm/nUt)
 XM31    det   o1n    dtl  vss  sg13_lv_nmos w=8u l=0.5u
@@ -132,7 +132,7 @@ XMG2    detb  vbnl   vss  vss  sg13_lv_nmos w=0.5u l=1u          $ 1 uA: detb at
 XMGd    detb  ampb   vss  vss  sg13_lv_nmos w=0.3u l=0.13u       $ power-down: detb would float, the inverter conduct
 XMG3    det2  detb   vddb vddb sg13_lv_pmos w=0.5u l=0.13u       $ skewed low, det2 falls early
 XMG4    det2  detb   vss  vss  sg13_lv_nmos w=2u l=0.13u
-XCb     det2  vsw    cap_cmim w=10u l=10u                        $ Cb 150 fF: the boost loop is open at DC
+XCb     vsw   det2   cap_cmim w=10u l=10u                        $ Cb 150 fF: loop open at DC; bottom plate on det2, driven
 XMpu    vsw   vss    vddb vddb sg13_lv_pmos w=0.15u l=10u        $ DC level of vsw in power-down
 XMrs    vsw   eqb    vddb vddb sg13_lv_pmos w=1u l=0.13u         $ phase-1 restore
 XMramp  vsw   vbpl   vddb vddb sg13_lv_pmos w=4u l=0.5u          $ 8 uA recharges Cb in about 10 ns: ends the boost
@@ -154,15 +154,4 @@ XMX44   xn    k44    vss  vss  sg13_lv_nmos w=5u l=0.5u
 XMK45   k45   k45    vss  vss  sg13_lv_nmos w=5u l=0.5u          $ inn side pulls from xp
 XMX45   xp    k45    vss  vss  sg13_lv_nmos w=5u l=0.5u
 
-*-------------------------------------------------------------------------------
-* Estimated wire loads
-*-------------------------------------------------------------------------------
-Cwo1p   o1p   vss    5f
-Cwo1n   o1n   vss    5f
-Cwxp    xp    vss    5f
-Cwxn    xn    vss    5f
-Cwop    outp  vss    10f
-Cwon    outn  vss    10f
-Cwt     tail  vss    5f
-Cwsw    vsw   vss    3f
 .ends ota

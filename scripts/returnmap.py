@@ -67,7 +67,8 @@ DIGITS = 15            # significant digits that wrdata writes
 
 LOOP_KEYS = {"name", "deck", "source", "ret", "start", "stop", "points", "params", "split"}
 LOOP_REQUIRED = {"name", "deck", "source", "ret", "start", "stop", "points"}
-SPLIT_KEYS = {"subckt", "node", "to", "instances"}
+SPLIT_KEYS = {"subckt", "node", "to"}
+SPLIT_CHOICE = {"instances", "gates"}            # one of the two picks the statements
 
 # ngspice log lines that mean the run did not give a clean solution.
 LOG_FAILURES = [
@@ -227,15 +228,19 @@ def _rebase_includes(lines, folder):
 def split_netlist(text, splits, folder=Path(".")):
     """The netlist with each split applied; relative includes are made absolute against folder.
 
-    Each split is a dict with subckt, node, to, instances: inside `.subckt <subckt>`, on the
-    statements of the named instances, every node token equal to node becomes to. Names compare
-    without case (ngspice lowers them). A missing subckt, instance or node is an error, and so is a
-    `to` that is already a node of the subckt.
+    Each split is a dict with subckt, node, to, and instances or gates: inside `.subckt <subckt>`,
+    on the statements of the named instances, every node token equal to node becomes to. With
+    gates (for an extracted netlist, whose devices are numbered anew), the statements are the
+    transistors (d g s b) whose gate is one of those nets and whose drain or source is node, and
+    only the drain and source move. Names compare without case (ngspice lowers them). A missing
+    subckt, instance, gate or node is an error, and so is a `to` that is already a node of the
+    subckt.
     """
     lines = _rebase_includes(text.splitlines(), folder)
     for number, split in enumerate(splits, 1):
         subckt, node, to = split["subckt"].lower(), split["node"].lower(), split["to"]
-        wanted = {name.lower(): name for name in split["instances"]}
+        wanted = {name.lower(): name for name in split.get("instances", [])}
+        gates = {name.lower(): name for name in split.get("gates", [])}
         statements = _statements(lines)
         stack, found_subckt, inside = [], False, []
         for spans in statements:
@@ -269,7 +274,17 @@ def split_netlist(text, splits, folder=Path(".")):
             raise ReturnMapError(f"split {number}: node {to} already exists in .subckt {split['subckt']}")
         edits = []
         for spans, words, kind in inside:
-            if kind != "element" or words[0].lower() not in wanted:
+            if kind != "element":
+                continue
+            positions = _node_positions(words)
+            if gates and words[0][0].lower() in "xm" and positions and len(positions) == 4 \
+                    and words[positions[1]].lower() in gates:
+                hits = [p for p in (positions[0], positions[2]) if words[p].lower() == node]
+                if hits:
+                    gates[words[positions[1]].lower()] = None
+                    edits.extend(spans[p] for p in hits)
+                continue
+            if words[0].lower() not in wanted:
                 continue
             name = wanted.pop(words[0].lower())
             positions = _node_positions(words)
@@ -283,6 +298,10 @@ def split_netlist(text, splits, folder=Path(".")):
         if wanted:
             raise ReturnMapError(f"split {number}: no instance {', '.join(wanted.values())} "
                                  f"in .subckt {split['subckt']}")
+        missed = [name for name in gates.values() if name]
+        if missed:
+            raise ReturnMapError(f"split {number}: no transistor gated by {', '.join(missed)} on node "
+                                 f"{split['node']} in .subckt {split['subckt']}")
         for i, a, b in sorted(edits, reverse=True):
             lines[i] = lines[i][:a] + to + lines[i][b:]
     return "\n".join(lines) + "\n"
@@ -346,16 +365,18 @@ def read_loops(path, vdd):
         if not isinstance(splits, list):
             raise ReturnMapError(f"{where}: split must be an array of tables ([[loop.split]])")
         for split in splits:
-            unknown, missing = set(split) - SPLIT_KEYS, SPLIT_KEYS - set(split)
-            if unknown or missing:
-                raise ReturnMapError(f"{where}: a split needs exactly {sorted(SPLIT_KEYS)}")
+            unknown, missing = set(split) - SPLIT_KEYS - SPLIT_CHOICE, SPLIT_KEYS - set(split)
+            if unknown or missing or len(SPLIT_CHOICE & set(split)) != 1:
+                raise ReturnMapError(f"{where}: a split needs exactly {sorted(SPLIT_KEYS)} "
+                                     f"and one of {sorted(SPLIT_CHOICE)}")
             for key in ("subckt", "node", "to"):
                 _name(split[key], f"{where}: split {key}")
-            if (not isinstance(split["instances"], list) or not split["instances"]
-                    or len({str(i).lower() for i in split["instances"]}) != len(split["instances"])):
-                raise ReturnMapError(f"{where}: split instances must be a list of distinct names")
-            for instance in split["instances"]:
-                _name(instance, f"{where}: split instance")
+            choice = (SPLIT_CHOICE & set(split)).pop()
+            if (not isinstance(split[choice], list) or not split[choice]
+                    or len({str(i).lower() for i in split[choice]}) != len(split[choice])):
+                raise ReturnMapError(f"{where}: split {choice} must be a list of distinct names")
+            for item in split[choice]:
+                _name(item, f"{where}: split {choice}")
         result.append({"name": name, "deck": loop["deck"], "source": source, "ret": loop["ret"].strip(),
                        "start": start, "stop": stop, "points": points, "params": params, "split": splits})
     return result

@@ -336,7 +336,20 @@ def test_split_two_nodes_and_instances(tmp_path):
     assert lines[8] == "xm1 a b vss vss a w=1u l=1u"      # the other subckt is left alone
 
 
+def test_split_by_gate_moves_drain_and_source_only(tmp_path):
+    text = returnmap.split_netlist(SPLIT_CELLS, [
+        {"subckt": "pair", "node": "a", "to": "a_brk", "gates": ["B"]}], tmp_path)
+    lines = text.splitlines()
+    assert lines[2] == "xm1 a_brk b"
+    assert lines[3] == "+ vss vss a w={a} l=1u    $ comment naming a"
+    assert lines[4] == "xm2 a_brk b vss vss a w=1u l=1u"
+    assert lines[5] == "r1 a b 1k"                          # not a transistor
+    assert lines[8] == "xm1 a b vss vss a w=1u l=1u"
+
+
 @pytest.mark.parametrize("split, message", [
+    ({"subckt": "pair", "node": "a", "to": "a_brk", "gates": ["vdd"]}, "no transistor gated by vdd"),
+    ({"subckt": "pair", "node": "vdd", "to": "v_brk", "gates": ["b"]}, "no transistor gated by b"),
     ({"subckt": "nope", "node": "a", "to": "a_brk", "instances": ["xm1"]}, "no .subckt nope"),
     ({"subckt": "pair", "node": "a", "to": "a_brk", "instances": ["xm9"]}, "no instance xm9"),
     ({"subckt": "pair", "node": "vdd", "to": "v_brk", "instances": ["xm1"]}, "no terminal on node vdd"),

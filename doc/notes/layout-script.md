@@ -1,0 +1,19 @@
+# Faults of the layout script met while drawing
+
+Each was found by `signoff run signoff/ota.toml --only drc,lvs` or by a connectivity check of the
+GDS, and fixed in layout/ota.py.
+
+1. Every port on one net. The pmos PCell draws some Metal1 and GatPoly shapes twice, so counting
+   its Metal1 strips gave the sources and drains the wrong parity; the source bar also took the
+   row's offset twice. Fix: the strips are read as a set, and the bars are placed from the moved
+   strips alone.
+2. Spines of supplies and signals overlapping: a supply's wider pitch was added to an index, not to
+   a running edge. Fix: a running edge.
+3. Cc's top plate open: the PCell's TopMetal1 plate starts above the MIM's edge by a margin that
+   grows with the size, and the arm down to the TopVia1 island stopped short of it. The arm also
+   met MIM.e and TM1.b where it was narrower than the plate. Fix: the arm is the plate's full width
+   and reaches 1 um into it.
+4. A single rhigh segment has both terminals on one strip, so both lanes rose in one column and
+   shorted. Fix: the two terminals' lanes leave on either side of their strip.
+5. The Metal1 of an rhigh end is 0.26 um high (V1.c1): vias are placed at the PCell's contact
+   centres, with a pad of their own.

@@ -1,0 +1,54 @@
+# Drawn wiring: the boost, the cm2 margin and the boosted margin
+
+The figures here come from runs of the settle and loop benches on the extracted ota (`signoff sim`
+with signoff/ota.toml or signoff/furrow-slew.toml, `--samples 0`), made while layout/ota.py was
+drawn. Each "removed" figure is the same deck run again by hand with the extracted wiring
+capacitance of the named nets deleted from the netlist, which shows where a loss comes from.
+
+## 1 The first drawing lost the boost
+
+Cause: the first version of layout/ota.py brought every net up a spine at the core's left or right
+edge, and put the detector's NMOS, its PMOS mirror and gain stage, Cs and Cb in four rows apart.
+The detector's nets carried 70 to 180 fF of wiring (o1cs 131 fF, det 80 fF, det2 98 fF, vsw 74 fF),
+and the boost never fired at typ: boost_ratio 1.0, error 0.078 %. With the wiring of det, d29,
+dtl, detb, det2 and vsw removed, the same run gave a ratio of 4.6 and boost_on 2.3 ns; removing
+o1cs alone did not bring it back. The o1cs wiring also coupled 20 fF to eq against 8 fF to eqb, so
+the end of each eq phase kicked o1cs 68 mV below the o1 common mode.
+
+Fix, in the layout script:
+- a spine runs up the free column nearest its terminals, in the gaps between device slots, with a
+  whole pitch of its own to any lane beside it; only supplies and clocks run up the edge;
+- a terminal goes down to the channel below when its net lives there, so the detector's NMOS row
+  and the vddb row share one channel, and det, d29, detb and det2 stay in it;
+- Cs and Cm1 sit in the NMOS row of the o1 switches and Cb in the vddb row; each MIM's bottom plate
+  is on the driven side (o1 for Cs, det2 for Cb);
+- in each device the source lane lies between the drain and gate lanes (det to detb fell from 6 to
+  4 fF); clock tracks keep a 1.5 um pitch.
+
+The wiring fell to det 16 fF, det2 9 fF, vsw 38 fF, o1cs 46 fF. The detector's shared tail went
+from 16 to 24 uA (XMDT 12u), which brought boost_on at slow from 6.2 to 5.8 ns.
+
+## 2 The cm2 margin at fast
+
+Cause: c2s, the diode node of CMFB2's proportional path (3.3 uA), carried 47 fF because XMJ2p/n sat
+two rows from XMD2 and XMS2. pm_cm2 at fast fell to 46.3 deg (limit 50); removing c2s's wiring gave
+60.0 deg. Fix: XMJ2p/n moved into the row of XMD2, next to the channel of XMS2; c2s fell to 22 fF
+and pm_cm2 at fast rose to 53.3 deg.
+
+## 3 The boost ratio at slow and the boosted margin at fast
+
+After the fixes above, four attempts were run on the extracted core (settle at slow and slow_cold,
+loop at fast), each a change to cells/ota.spice drawn again by the script:
+
+| Attempt | ratio p / n, slow | ratio p / n, slow_cold | pm_diff_boost, fast |
+|---|---|---|---|
+| 1: XMDT 12u (detector tail 24 uA), Cc 0.72 pF (kept) | 2.49 / 3.03 | 2.66 / 2.35 | 51.2 deg |
+| 2: as 1, Cc 0.8 pF | 2.50 / 2.92 | 2.44 / 2.13 | 55.4 deg |
+| 3: as 2, dynamic sources 80 uA (XMY1/2 40u) | 2.63 / 3.12 | 2.60 / 2.22 | 52.8 deg |
+| 4: as 1, XMDT 16u (32 uA) | 2.92 / 2.93 | 2.57 / 2.21 | 50.9 deg |
+
+The n side at slow_cold stays near 2.2 whatever the detector's speed, and a larger Cc that mends
+the margin costs that ratio. Removing the wiring of o1p and o1n (about 100 fF each) gave 57.0 deg at
+fast; no other group of nets moved the margin by more than 2 deg. Attempt 4 would raise the boost's
+idle share past its 5 % row. Attempt 1 stands; the three rows are in signoff/pending with their
+figures.
