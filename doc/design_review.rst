@@ -13,8 +13,10 @@ The plan was reviewed before any circuit (R1 to R12), the first cut and the revi
 after it (S1, S2, R13 to R21). Table 1 lists every finding with its failing case, its severity, the
 fix or the reason for none, and the test or run that covers it. Severity is high where a binding
 row or the single-state proof fails, medium where a budget or a project row fails, and low where
-only a measurement is at risk. Figures are from the schematic; each names its run, and the README
-table gives the sign-off figures.
+only a measurement is at risk. Figures in the table are from the schematic unless they say
+extracted; each names its run. The core is drawn (layout/ota.py) and every bench now simulates its
+extracted netlist; the README table gives the sign-off figures on it, and section 2 the review of
+the drawing.
 
 .. list-table:: Table 1. Review findings
    :header-rows: 1
@@ -122,8 +124,10 @@ table gives the sign-off figures.
      - Window widened by halving the class-AB current (slewing o1 DM/2 52 to 80 mV against 9 to
        12 mV static, study runs of the boost-window note); threshold 21 to 26 mV of o1 DM/2 by the mirror
        ratio M = 2.85 and sigma 6.1 mV (DC sweep of the detector alone, 30 seeds at typ),
-       so the 4 sigma stack does not fit at slow_cold, and the rows under mismatch stand instead
-     - idle boost_pct, 20 samples; settle under 8 samples at typ and fast; det2_end_v
+       so the 4 sigma stack does not fit at slow_cold, and the rows under mismatch stand instead;
+       M29 to M31 drawn common-centroid in halves with dummies at both ends (layout/ota.py)
+     - idle boost_pct, 20 samples; settle under 8 samples at typ and fast; det2_end_v; lvs of
+       signoff/ota.toml
    * - R16
      - A matched M29 loads the o1 common-mode sense
      - medium
@@ -159,3 +163,26 @@ table gives the sign-off figures.
      - Not met: 62.8 to 73.4 dB (CI run of 7a02da5). Folding sinks of 120 µA gave 70 to 79 dB but starved the slewing
        o1 swing at slow; the porting note states the cost
      - loop a0_db at every corner; the crossings run
+
+2 Drawn core
+============
+
+layout/ota.py draws the ota from the kit's PCells in rows with a routing channel between each pair
+of rows, and these review points of a matched analog core are drawn into it:
+
+- the input pair common-centroid, ABBA twice in quarters of each device with the tail's two halves
+  at the centre and a dummy at each end; no other net's lane crosses the pair;
+- M29, M30 and M31 common-centroid in halves (M30 M29 M31 M31 M29 M30) with dummies at both ends
+  and the detector's tail in halves either side;
+- the sinks, the top sources, the CMFB pairs and the class-AB mirror pairs placed side by side in
+  one orientation, each row mirrored about one centre line, Cc, Cm1, Cs and the sense resistors
+  either side of it and Cb and C3 on it;
+- substrate ties along every NMOS row and well ties along every PMOS row, and a ring of substrate
+  ties around the core;
+- the wiring of the detector's nets kept in one channel, and each MIM's bottom plate on its driven
+  net; doc/notes/layout-wiring.md gives the runs that set these.
+
+Not drawn symmetric: the spines of the two sides are placed one net at a time, so the wiring loads
+of a pair differ (o1p 91 fF against o1n 108 fF, xp 21 fF against xn 29 fF, from the pex of
+signoff/ota.toml). drc, lvs and pex run in signoff/ota.toml; layout/rules.py checks LU.b and the
+wide-line spacing (`make rules`).

@@ -52,6 +52,7 @@ ROWS = [
      "XMinvn XMbpn XMbnn XMbnd XMKp XMK3 XMS3 XMR3 XMK2 XMS2 XMR2 XMKn"),
     ("passive", 0, None, "XRcp XRD3 XRJp XC3 XRJn XRM3 XRcn"),
 ]
+MATCHED = {"XM1", "XM2", "XMT", "XM29", "XM30", "XM31", "XMDT"}   # no spine crosses these groups
 PROBES = ["o1p", "o1n", "vsw", "xp", "xn", "det", "o1cs", "det2", "tail", "ns", "ny1", "ny2", "vbpl"]
 
 # ------------------------------------------------------------------------------
@@ -240,7 +241,7 @@ def tie_strip(x0, x1, y, well):
 def draw_row(index, kind, height, supply, order):
     cell = ly.create_cell(f"row{index}")
     target[0] = cell
-    placed, x, crown = [], 0.0, 0.0
+    placed, x, crown, matched = [], 0.0, 0.0, []
     for token in order.split():
         dummy = token.startswith("dum:")
         name, _, part = token.replace("dum:", "").partition("/")
@@ -258,7 +259,8 @@ def draw_row(index, kind, height, supply, order):
         if not dummy:
             used[name] += share
         placed += terms
-        if debug: print(index, name, round(x, 3), round(slot, 3))
+        if name in MATCHED:
+            matched += [x, x + slot]
         crown = max(crown, top_edge)
         x += slot + SPACING[d["model"]]
     width = x - SPACING[d["model"]]
@@ -268,13 +270,12 @@ def draw_row(index, kind, height, supply, order):
         rect("NWell", -1.0, -0.5, width + 1.0, crown + 0.6)
     target[0] = top
     return {"cell": cell, "kind": kind, "supply": supply, "width": width, "height": crown,
-            "terminals": placed}
+            "terminals": placed, "matched": (min(matched), max(matched)) if matched else None}
 
 
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
-debug = globals().get("debug")
 devices, ports = read_netlist(netlist)
 used = {name: 0.0 for name in devices}
 rows = [draw_row(i, *row) for i, row in enumerate(ROWS)]
@@ -367,6 +368,10 @@ taken, mean = [], {}
 for net, x, bar, track, _ in lanes:
     taken.append((x, min(bar, track) - 0.15, max(bar, track) + 0.15, M_PITCH))
     mean.setdefault(net, []).append(x)
+for row in rows:
+    if row["matched"]:
+        x0, x1 = (row["dx"] + edge for edge in row["matched"])
+        taken.append(((x0 + x1) / 2, row["dy"], row["dy"] + row["height"], (x1 - x0) / 2 + M_PITCH))
 
 
 def free(x, y0, y1):

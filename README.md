@@ -9,12 +9,15 @@ fully-differential operational amplifier" (Chapters 2 to 4), with slew-rate enha
 transient feedback in its loop-breaking form: a DC-blocking capacitor Cb between the slewing
 detector and the dynamic sources' switch node vsw, so that the boost loop is open at DC.
 
-Every block is hand-written transistors, and every locked row is met at the four corners on the
-schematic. Under fixed-seed mismatch every row but the boost ratio holds; that row, and the boosted
-loop margin at fast and hot, stand in signoff/pending with their figures. The first stage runs in the thesis's regime: a 40 µA tail gives a plain slew of
-21 to 33 V/µs per output, and the boost, a weak-inversion detector on the first-stage outputs with a
-built-in threshold, carries a full-scale step at three to five times that. Layout, the real-number
-model, the sequencer's own bench and flow come next (signoff/pending lists all that is open).
+Every block is hand-written transistors. The amplifier core (ota) is drawn by one short KLayout
+script from the kit's PCells, DRC and LVS clean, and every bench simulates its extracted netlist;
+the other blocks are simulated as schematics. The first stage runs in the thesis's regime: a 40 µA
+tail gives a plain slew of about 21 to 33 V/µs per output, and the boost, a weak-inversion detector
+on the first-stage outputs with a built-in threshold, carries a full-scale step at 2.3 to 4 times
+that on the extracted core. The boost ratio at slow and slow_cold and the boosted loop margin
+(typ, slow, fast, and fast at 85 C) stand in signoff/pending with their figures; every row under
+fixed-seed mismatch is met. The real-number model, the sequencer's own bench and flow come next
+(signoff/pending lists all that is open).
 
 ## Block diagram
 
@@ -39,53 +42,87 @@ vsw xp xn det.
 
 ## Results
 
-Schematic throughout (transistors, kit junction areas, estimated wire loads); no layout yet. The
-figures come from the `signoff run signoff/furrow-slew.toml` that `.ci/run` made on a clean clone of
-commit 7a02da5 (corners typ, slow, slow_cold and fast; fixed-seed mismatch where a row says so);
-its table is build/signoff/furrow-slew/spec/table.md. "Worst" is over the corners and samples the
-row holds, and "Range" spans them. The crossings of the specification's ranges are in doc/notes/crossings.md.
+The ota is its extracted layout in every figure below (signoff/furrow-slew.toml gives it its layout
+key; capacitance extracted, no wire resistance); bias, tg, phdrv, the switched-capacitor network
+and the sequencer are schematic, which is why signoff's table calls the rows "met on the schematic".
+The figures come from the `signoff run signoff/furrow-slew.toml` that `.ci/run` made on a clean
+clone of commit a331c56 (corners typ, slow, slow_cold and fast; fixed-seed mismatch where a row
+says so); its table is build/signoff/furrow-slew/spec/table.md. The commits after it change the
+layout script's keep-out of the matched groups (the same drawing), docs, pending and CI's printing.
+"Worst" is over the corners and samples the row holds, and "Range" spans them. The schematic's
+figures before the layout are in the history of this file (commit 7a02da5); the crossings of the
+specification's ranges, run on the schematic, are in doc/notes/crossings.md.
 
 | Row (limit) | Bench | Range | Worst (where) | Status |
 |---|---|---|---|---|
-| transfer_typ: gain-of-two error (≤ 0.25 %) | transfer | 0.04337…0.04337% | 0.04337% (typ) | met |
-| transfer (≤ 0.25 %) | transfer | 0.03115…0.09635% | 0.09635% (slow) | met |
-| settling: error at the end of φ2 (≤ 0.1 %) | settle | 0.002325…0.003225% | 0.003225% (slow_cold) | met |
-| wake: nine start states (≤ 1000 ns) | wake | 682.4…807.4ns | 807.4ns (typ start=6) | met |
-| pm_diff (≥ 55°) | loop | 76.03…78.1° | 76.03° (slow) | met |
-| pm_cm1 (≥ 50°) | loop | 59.86…75.88° | 59.86° (fast) | met |
-| pm_cm2 (≥ 50°) | loop | 64.33…78.47° | 64.33° (fast) | met |
-| boost_iq (≤ 5 %) | idle | 2.73…3.128% | 3.128% (slow_cold) | met |
-| sfdr, typ (≥ 62 dBc) | sfdr | 73.78…73.78 dBc | 73.78 dBc (typ) | met |
-| pd_current, fast 85 C (≤ 2 µA) | pd | 0.6197…0.6197 µA | 0.6197 µA (fast temp=85) | met |
-| active_power, typ (≤ 2.6 mW) | transfer | 0.8226…0.8226 mW | 0.8226 mW (typ) | met |
+| transfer_typ: gain-of-two error (≤ 0.25 %) | transfer | 0.05237…0.05237% | 0.05237% (typ) | met |
+| transfer (≤ 0.25 %) | transfer | 0.03881…0.1107% | 0.1107% (slow) | met |
+| settling: error at the end of φ2 (≤ 0.1 %) | settle | 0.007958…0.00975% | 0.00975% (slow) | met |
+| wake: nine start states (≤ 1000 ns) | wake | 682.4…807.4ns | 807.4ns (slow start=2) | met |
+| pm_diff (≥ 55°) | loop | 72.28…73.9° | 72.28° (slow) | met |
+| pm_cm1 (≥ 50°) | loop | 78.4…96.31° | 78.4° (fast) | met |
+| pm_cm2 (≥ 50°) | loop | 53.34…73.79° | 53.34° (fast) | met |
+| boost_iq (≤ 5 %) | idle | 3.412…4.373% | 4.373% (fast) | met |
+| sfdr, typ (≥ 62 dBc) | sfdr | 73.83…73.83 dBc | 73.83 dBc (typ) | met |
+| pd_current, fast 85 C (≤ 2 µA) | pd | 0.6129…0.6129 µA | 0.6129 µA (fast temp=85) | met |
+| active_power, typ (≤ 2.6 mW) | transfer | 0.799…0.799 mW | 0.799 mW (typ) | met |
 | single_state (= 1) | returnmap | 1…1 | 1 (typ) | met |
-| boost_ratio_p, project (≥ 2.5) | settle | 3.369…4.702 | 3.369 (slow) | met |
-| boost_ratio_n, project (≥ 2.5) | settle | 3.556…4.177 | 3.556 (slow_cold) | met |
-| boost_off, project (≤ 20 ns) | settle | 12.18…15.34 ns | 15.34 ns (slow) | met |
-| pm_diff_boost, project (≥ 55°) | loop | 59.22…65.16° | 59.22° (fast) | met |
-| pm_cm1_boost, project (≥ 50°) | loop | 60.67…76.8° | 60.67° (fast) | met |
-| pm_cm2_boost, project (≥ 50°) | loop | 65.11…78.67° | 65.11° (fast) | met |
-| pm_diff_boost_hot, project (≥ 55°) | loop | 45.73…47.09° | 45.73° (fast temp=85 vdd=1.32) | **missed**, pending |
-| boost_iq_mismatch, 20 samples (≤ 5 %) | idle | 2.641…4.628% | 4.628% (typ sample 12) | met |
-| settling_mismatch, 8 samples (≤ 0.1 %) | settle | 0.0003417…0.005942% | 0.005942% (typ sample 1) | met |
-| boost_ratio_p_mismatch, 8 samples (≥ 2.5) | settle | 1…4.944 | 1 (fast sample 4) | **missed**, pending |
-| boost_ratio_n_mismatch, 8 samples (≥ 2.5) | settle | 1…4.581 | 1 (typ sample 4) | **missed**, pending |
-| boost_off_mismatch, 8 samples (≤ 20 ns) | settle | 0…14.71 ns | 14.71 ns (typ sample 7) | met |
-| pm_diff_mismatch, 8 samples (≥ 55°) | loop | 76.56…78.32° | 76.56° (fast sample 2) | met |
-| pm_cm1_mismatch, 8 samples (≥ 50°) | loop | 54.28…61.94° | 54.28° (fast sample 1) | met |
-| pm_cm2_mismatch, 8 samples (≥ 50°) | loop | 63.39…67.2° | 63.39° (fast sample 7) | met |
-| offset_sigma, stretch (≤ 3 mV) | offset | 4.607…4.607 mV | 4.607 mV (typ, sigma of 30 samples) | **missed** (stretch) |
-| sfdr_corners, stretch (≥ 62 dBc) | sfdr | 58.66…82.42 dBc | 58.66 dBc (slow_cold) | **missed** (stretch) |
+| offset_sigma, stretch (≤ 3 mV) | offset | 4.984…4.984 mV | 4.984 mV (typ, sigma of 30 samples) | **missed** (stretch) |
+| sfdr_corners, stretch (≥ 62 dBc) | sfdr | 58.46…82.81 dBc | 58.46 dBc (slow_cold) | **missed** (stretch) |
+| boost_ratio_p, project (≥ 2.5) | settle | 2.493…3.306 | 2.493 (slow) | **missed**, pending |
+| boost_ratio_n, project (≥ 2.5) | settle | 2.353…4.297 | 2.353 (slow_cold) | **missed**, pending |
+| boost_off, project (≤ 20 ns) | settle | 11.61…15.04ns | 15.04ns (slow) | met |
+| pm_diff_boost, project (≥ 55°) | loop | 51.24…57.77° | 51.24° (fast) | **missed**, pending |
+| pm_cm1_boost, project (≥ 50°) | loop | 78.88…95.43° | 78.88° (fast) | met |
+| pm_cm2_boost, project (≥ 50°) | loop | 53.91…73.9° | 53.91° (fast) | met |
+| pm_diff_boost_hot, project (≥ 55°) | loop | 40.15…41.42° | 40.15° (fast temp=85 vdd=1.32) | **missed**, pending |
+| boost_iq_mismatch, 20 samples (≤ 5 %) | idle | 2.97…4.329% | 4.329% (typ sample 6) | met |
+| settling_mismatch, 8 samples (≤ 0.1 %) | settle | 0.003917…0.01415% | 0.01415% (fast sample 2) | met |
+| boost_ratio_p_mismatch, 8 samples (≥ 2.5) | settle | 2.672…3.659 | 2.672 (typ sample 5) | met |
+| boost_ratio_n_mismatch, 8 samples (≥ 2.5) | settle | 3.018…4.379 | 3.018 (typ sample 5) | met |
+| boost_off_mismatch, 8 samples (≤ 20 ns) | settle | 11.28…13.84ns | 13.84ns (typ sample 7) | met |
+| pm_diff_mismatch, 8 samples (≥ 55°) | loop | 72.63…75.6° | 72.63° (fast sample 6) | met |
+| pm_cm1_mismatch, 8 samples (≥ 50°) | loop | 73.56…84.07° | 73.56° (fast sample 3) | met |
+| pm_cm2_mismatch, 8 samples (≥ 50°) | loop | 50.68…69.49° | 50.68° (fast sample 3) | met |
 | model_agreement, seq_* | — | — | — | not built yet, pending |
 
-Other figures from the same run (typ unless named): A0 69.1 dB (62.8 at slow, 65.3 at slow_cold,
-73.4 at fast; budget 74 dB, porting note section 5); dm loop crossover 43 MHz (32 at slow); plain
-slew 27.4 / 26.5 V/µs per output, boosted 129 / 109 V/µs; boost on 3.0 ns and off 13.3 ns into φ2;
-settle_ns 14.3 boosted against 24.5 plain; ota current 0.60 mA (bench idle). The boost's waveforms
-at typ are in doc/boost_slew.png (`make plots`, bench settle). CI time: 1556 s on 8 cores for the whole of .ci/run, 10922 s of bench run time.
+The drawn core's own configuration, signoff/ota.toml (run on the same commit outside `.ci/run`,
+which stopped at the first configuration's open rows) ended SIGNOFF PASS: drc no violation in the
+kit's KLayout decks (density not run, antenna rules not run), lvs 102 devices and 21 ports match,
+pex 1275 fF of wiring, settling 0.0080 to 0.0098 % at the four corners (worst 0.00975 % at slow),
+and the planted layout fault (tests/faults/cap_plates_swapped.patch) caught by lvs.
+
+Other figures from the same run (typ unless named): settle boost on 3.8 ns into φ2 (5.8 at slow,
+2.8 at fast), o1cs 9.0 mV under the o1 common mode at the φ2 start (7.6 to 10.3 mV over the
+corners; 0.5 mV on the schematic), settling error 0.0089 % (0.0032 % on the schematic). The
+extracted wiring of the main nets (pex of signoff/ota.toml): o1p 91 fF, o1n 108 fF, o1cs 46 fF,
+xp 21 fF, xn 29 fF, det 16 fF, vsw 38 fF; what it cost and how it was kept down is in
+doc/notes/layout-wiring.md. The boost's waveforms at typ (schematic, CI run of 7a02da5) are in
+doc/boost_slew.png. CI time: about 50 minutes on 8 cores for the whole of .ci/run, 16749 s of
+bench run time (signoff/pending: ci_time).
 
 Noise: not estimated yet (ngspice's .noise of the amplifier core is on the pending list; the noise
 of this clocked circuit will be an estimate from .noise, said so).
+
+## Layout
+
+layout/ota.py draws the ota (both stages, CMFB1, CMFB2, the boost with its detector, Cb and the
+dynamic sources, the eq switches) from the kit's PCells sg13_lv_nmos, sg13_lv_pmos, cap_cmim and
+rhigh, one at a time, and joins them with straight wires of its own: Metal2 bars across each
+device, Metal3 lanes up or down to a channel between rows, Metal4 tracks along the channel and
+Metal3 spines between channels. Device sizes and nets are read from cells/ota.spice; the rows and
+their order are typed in the script. The input pair and the detector are common-centroid with
+dummies, each row is mirrored about one centre line, and ties surround the core (the review of the
+drawing is section 2 of doc/design_review.rst). `make layout` writes build/gds/ota.gds; no GDS is
+committed. doc/ota_layout.png is drawn from it by scripts/plot_layout.py (`make doc/ota_layout.png`).
+
+![ota layout](doc/ota_layout.png)
+
+Area: 22721 µm² (0.0227 mm², budget 0.03 mm²), 100.6 × 225.9 µm, the figure ota.area_um2 of the
+`signoff run signoff/ota.toml` on commit a331c56 named below. signoff/ota.toml, of kind analog, runs the kit's DRC, LVS
+and the parasitic extraction (capacitance only) on it and the settling row on the extracted core
+at the four corners; layout/rules.py is the project's own check of LU.b and the wide-line spacing
+(`make rules`, in CI).
 
 ## Set-up and use
 
@@ -99,27 +136,31 @@ Two more targets stay outside CI: `make plots` redraws doc/boost_slew.png from a
 and `make crossings` runs each block's shortest bench at the six corner crossings and writes
 build/crossings/table.md (about 20 minutes on 8 cores).
 
-`.ci/run` installs what the project uses (make and patch from Debian, numpy, pytest and matplotlib from PyPI),
-checks that the machine's ngspice, Icarus, signoff and kit are there, calls `make check`, and prints
-the time of each bench run.
+`.ci/run` installs what the project uses (make and patch from Debian, numpy, pytest, matplotlib and
+klayout from PyPI), checks that the machine's ngspice, Icarus, signoff, KLayout, Magic, Netgen and
+kit are there, calls `make check` (tests, `make rules`, then `signoff run` on each configuration),
+and prints the time of each bench run.
 
 The project needs **signoff**, the machine's sign-off command (`signoff help`): it runs every bench
 at the typical, slow, slow_cold and fast corners, holds each figure to the locked limits
 (signoff/furrow-slew.limits.toml, an equal copy of the locked file) and plants the faults listed in
-signoff/furrow-slew.toml. Its last line is the verdict, and only **SIGNOFF PASS** is signed off;
+signoff/furrow-slew.toml and signoff/ota.toml. Its last line is the verdict, and only **SIGNOFF PASS** is signed off;
 SIGNOFF OPEN means that everything that failed is in signoff/pending.
 
 ## Repository
 
 - cells/ — SPICE subcircuits, a reason beside each size
+- layout/ — ota.py (the core's layout script), rules.py (the project's LU.b and wide-spacing check)
 - benches/ — ngspice decks (env.inc: clocks, next-stage load, reference source; returnmap_*.sp and
   returnmap.toml: the loops of the return-map tool; wake_seq_cosim.inc: the co-simulated sequencer)
 - rtl/ — wake_seq.sv and rtl.mk (its Icarus image for ngspice's d_cosim)
 - scripts/ — returnmap.py (return-map tool), spectrum.py (SFDR of a coherent record),
-  bench_times.py (CI's bench times), plot_boost.py (the boost's waveforms), crossings.py (the
-  crossings run)
+  bench_times.py (CI's bench times), plot_boost.py (the boost's waveforms), plot_layout.py (the
+  layout's picture), crossings.py (the crossings run)
 - crossings/ — the configuration of the corner crossings, run by `make crossings` outside CI
-- signoff/ — the configuration, the locked limits' copy, pending
+- signoff/ — the configurations (furrow-slew.toml for the stage, ota.toml for the drawn core), the
+  locked limits' copies, pending
 - tests/ — pytest tests; cases/ (inputs the project writes), faults/ (planted test bugs)
 - doc/ — design_review.rst (review table), porting.md (porting note), notes/ (design failures),
-  boost_slew.png (the boost's waveforms at typ, made by `make plots`)
+  boost_slew.png (the boost's waveforms at typ, made by `make plots`), ota_layout.png (the drawn
+  core, made by scripts/plot_layout.py)

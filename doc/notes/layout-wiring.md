@@ -52,3 +52,12 @@ the margin costs that ratio. Removing the wiring of o1p and o1n (about 100 fF ea
 fast; no other group of nets moved the margin by more than 2 deg. Attempt 4 would raise the boost's
 idle share past its 5 % row. Attempt 1 stands; the three rows are in signoff/pending with their
 figures.
+
+## 4 CI time
+
+The extraction gives each finger its own transistor: 190 in the extracted ota against 92 in the
+schematic, each a PSP instance that every time step evaluates. The benches' run time rose from
+10922 s to 16749 s (CI run of a331c56: wake 5641 s, settle 4584 s, sfdr 2656 s, transfer 1425 s,
+idle 1317 s), and `signoff run signoff/furrow-slew.toml` alone took 2130 s for its rows. No row's
+samples or corners were cut to win the time back; the aim of 30 minutes stands unmet in
+signoff/pending.
