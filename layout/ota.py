@@ -1,32 +1,30 @@
 # ------------------------------------------------------------------------------
 # ota.py  furrow-slew amplifier core, drawn from the kit's PCells
 # ------------------------------------------------------------------------------
-# klayout -zz -t -r layout/ota.py -rd netlist=cells/ota.spice -rd out=build/gds/ota.gds
-import re
 import pya
 
 # ------------------------------------------------------------------------------
 # Rules (um)
 # ------------------------------------------------------------------------------
-GRID       = 0.005
-M_WIDTH    = 0.25                    # Metal2..4 wires, over Mn.a 0.20
-M_PITCH    = 0.50                    # lanes: Mn.b 0.21 with room
-T_PITCH    = 0.60                    # signal tracks: less coupling along a channel
-C_PITCH    = 1.50                    # clock tracks: far from their neighbours
-POWER      = ("vdd", "vddb", "vss")
-CLOCKS     = ("eq", "eqb", "amp_en", "ampb")      # run beside the supplies, away from the signals
-P_WIDTH    = 0.60                    # supply tracks: not wide by Mn.e (0.39) only in pitch
-P_PITCH    = 0.90
+GRID        = 0.005
+M_WIDTH     = 0.25                   # Metal2..4 wires, over Mn.a 0.20
+M_PITCH     = 0.50                   # lanes: Mn.b 0.21 with room
+T_PITCH     = 0.60                   # signal tracks: less coupling along a channel
+C_PITCH     = 1.50                   # clock tracks: far from their neighbours
+POWER       = ("vdd", "vddb", "vss")
+CLOCKS      = ("eq", "eqb", "amp_en", "ampb")    # beside the supplies, away from signals
+P_WIDTH     = 0.60                   # supply tracks: wide by Mn.e, 0.24 beside them
+P_PITCH     = 0.90
 SPINE_PITCH = 1.00                   # spines run far side by side: coupling
-VIA         = 0.19                    # V1.a, Vn.a
-CONT       = 0.16                    # Cnt.a
-SLOT_MIN   = 1.50                    # room for three verticals in one device
-GAP        = 0.70                    # between device slots: a spine fits
-TIE_H      = 0.60                    # tie diffusion height
-CAP_GAP    = 3.00
-RES_PITCH  = 2.40
-RES_SEG    = 15.0                    # rhigh segment length; longer ones are split in series
-SPACING    = {"sg13_lv_nmos": GAP, "sg13_lv_pmos": GAP, "cap_cmim": CAP_GAP, "rhigh": RES_PITCH - 0.5}
+VIA         = 0.19                   # V1.a, Vn.a
+CONT        = 0.16                   # Cnt.a
+SLOT_MIN    = 1.50                   # room for three verticals in one device
+GAP         = 0.70                   # between device slots: a spine fits
+TIE_H       = 0.60                   # tie diffusion height
+CAP_GAP     = 3.00
+RES_PITCH   = 2.40
+RES_SEG     = 15.0                   # rhigh segment length; longer ones are split in series
+SPACING     = {"sg13_lv_nmos": GAP, "sg13_lv_pmos": GAP, "cap_cmim": CAP_GAP, "rhigh": RES_PITCH - 0.5}
 
 # ------------------------------------------------------------------------------
 # Placement, row by row from the bottom; the centre line runs through every row
@@ -276,7 +274,7 @@ def draw_row(index, kind, height, supply, order):
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
-devices, ports = read_netlist(netlist)
+devices, ports = read_netlist(netlist)            # netlist and out come from -rd (Makefile)
 used = {name: 0.0 for name in devices}
 rows = [draw_row(i, *row) for i, row in enumerate(ROWS)]
 missing = {name: share for name, share in used.items() if abs(share - 1.0) > 1e-6}

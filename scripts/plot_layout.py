@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------
 # plot_layout.py  picture of the drawn ota for the datasheet
 # ------------------------------------------------------------------------------
-# klayout -zz -t -r scripts/plot_layout.py -rd gds=build/gds/ota.gds -rd png=doc/ota_layout.png
 import os
 import pya
 

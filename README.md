@@ -98,8 +98,10 @@ corners; 0.5 mV on the schematic), settling error 0.0089 % (0.0032 % on the sche
 extracted wiring of the main nets (pex of signoff/ota.toml): o1p 91 fF, o1n 108 fF, o1cs 46 fF,
 xp 21 fF, xn 29 fF, det 16 fF, vsw 38 fF; what it cost and how it was kept down is in
 doc/notes/layout-wiring.md. The boost's waveforms at typ (schematic, CI run of 7a02da5) are in
-doc/boost_slew.png. CI time: about 50 minutes on 8 cores for the whole of .ci/run, 16749 s of
-bench run time (signoff/pending: ci_time).
+doc/boost_slew.png. CI time: 2830 s (47 minutes) on 8 cores for the whole of .ci/run on a clean
+clone of a54121b, 18350 s of bench run time, both configurations (signoff/pending: ci_time); that
+run ended SIGNOFF OPEN for furrow-slew and SIGNOFF PASS for ota, and its table of furrow-slew's rows
+gave the same worst figures and places as the run of a331c56 above.
 
 Noise: not estimated yet (ngspice's .noise of the amplifier core is on the pending list; the noise
 of this clocked circuit will be an estimate from .noise, said so).

@@ -59,5 +59,5 @@ The extraction gives each finger its own transistor: 190 in the extracted ota ag
 schematic, each a PSP instance that every time step evaluates. The benches' run time rose from
 10922 s to 16749 s (CI run of a331c56: wake 5641 s, settle 4584 s, sfdr 2656 s, transfer 1425 s,
 idle 1317 s), and `signoff run signoff/furrow-slew.toml` alone took 2130 s for its rows. No row's
-samples or corners were cut to win the time back; the aim of 30 minutes stands unmet in
-signoff/pending.
+samples or corners were cut to win the time back. The CI run of a54121b took 2830 s for the whole
+of .ci/run (18350 s of bench run time); the aim of 30 minutes stands unmet in signoff/pending.
