@@ -183,6 +183,6 @@ of rows, and these review points of a matched analog core are drawn into it:
   net; doc/notes/layout-wiring.md gives the runs that set these.
 
 Not drawn symmetric: the spines of the two sides are placed one net at a time, so the wiring loads
-of a pair differ (o1p 91 fF against o1n 108 fF, xp 21 fF against xn 29 fF, from the pex of
-signoff/ota.toml). drc, lvs and pex run in signoff/ota.toml; layout/rules.py checks LU.b and the
+of a pair differ (o1p 91 fF against o1n 108 fF, xp 21 fF against xn 29 fF: extracted, the pex
+of signoff/ota.toml on the drawing of a331c56). drc, lvs and pex run in signoff/ota.toml; layout/rules.py checks LU.b and the
 wide-line spacing (`make rules`).

@@ -287,7 +287,6 @@ def split_netlist(text, splits, folder=Path(".")):
             if words[0].lower() not in wanted:
                 continue
             name = wanted.pop(words[0].lower())
-            positions = _node_positions(words)
             if positions is None:
                 raise ReturnMapError(f"split {number}: can't tell the nodes of instance {name} in {split['subckt']}")
             hits = [p for p in positions if words[p].lower() == node]

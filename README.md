@@ -95,7 +95,7 @@ and the planted layout fault (tests/faults/cap_plates_swapped.patch) caught by l
 Other figures from the same run (typ unless named): settle boost on 3.8 ns into φ2 (5.8 at slow,
 2.8 at fast), o1cs 9.0 mV under the o1 common mode at the φ2 start (7.6 to 10.3 mV over the
 corners; 0.5 mV on the schematic), settling error 0.0089 % (0.0032 % on the schematic). The
-extracted wiring of the main nets (pex of signoff/ota.toml): o1p 91 fF, o1n 108 fF, o1cs 46 fF,
+extracted wiring of the main nets (pex of signoff/ota.toml on the drawing of a331c56): o1p 91 fF, o1n 108 fF, o1cs 46 fF,
 xp 21 fF, xn 29 fF, det 16 fF, vsw 38 fF; what it cost and how it was kept down is in
 doc/notes/layout-wiring.md. The boost's waveforms at typ (schematic, CI run of 7a02da5) are in
 doc/boost_slew.png. CI time: 2830 s (47 minutes) on 8 cores for the whole of .ci/run on a clean
