@@ -10,7 +10,7 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim check test signoff deps plots crossings layout rules
+.PHONY: all sim check test signoff deps plots crossings layout rules model seqtb flow
 all: rtl
 
 include rtl/rtl.mk
@@ -22,6 +22,8 @@ deps:
 	@$(PYTHON) -c "import numpy, pytest, matplotlib" || { echo "numpy, pytest and matplotlib are needed: pip install numpy pytest matplotlib"; exit 1; }
 	@command -v $(KLAYOUT) >/dev/null || { echo "klayout is missing"; exit 1; }
 	@$(PYTHON_EXE) -c "import klayout.db" || { echo "the klayout Python module is missing for $(PYTHON_EXE)"; exit 1; }
+	@command -v openroad >/dev/null && command -v yosys >/dev/null || { echo "openroad or yosys is missing"; exit 1; }
+	@[ -f "$(FLOW_HOME)/Makefile" ] || { echo "the OpenROAD flow scripts are missing (FLOW_HOME)"; exit 1; }
 
 sim: deps rtl
 	$(SIGNOFF) sim signoff/furrow-slew.toml transfer --corner typ
@@ -29,6 +31,18 @@ sim: deps rtl
 
 test: deps rtl
 	$(PYTHON) -m pytest -q tests
+
+# The model's parameters from transistor runs at typ, and its agreement with them
+model: deps rtl layout
+	$(SIGNOFF) sim signoff/furrow-slew.toml model --corner typ --samples 0
+
+# The sequencer's benches around the model, in Icarus
+seqtb: deps
+	$(PYTHON) scripts/seqtb.py --workdir build/seqtb
+
+# The sequencer through the kit's stock OpenROAD flow, slow and fast corners
+flow: deps
+	$(PYTHON) flow/run_flow.py --workdir build/flow
 
 # The core's layout, drawn by script from the kit's PCells; never committed
 layout: build/gds/ota.gds

@@ -103,7 +103,7 @@ the drawing.
      - With the clock stopped as en falls, the stage stays powered
      - medium
      - en low clears every flop of wake_seq asynchronously
-     - tests/test_wake_seq.py (Icarus)
+     - bench seqtb (Icarus): checks fall_clock_stops_high and fall_clock_stops_low; row seq_bench
    * - R13
      - The boost never fires where the NMOS-only o1cs refresh does not conduct (slow_cold and
        three crossings)
