@@ -4,26 +4,27 @@
 `timescale 1ns / 1ps
 
 module furrow_slew #(
+    // Defaults: the model bench at typ on the extracted core (doc/notes/model.md, Table 2).
     // network
-    parameter real GAIN     = 2.0,       // (Cs + Cf) / Cf
-    parameter real BETA     = 0.43,      // Cf / (Cs + Cf + Cin)
+    parameter real GAIN         = 2.0,      // (Cs + Cf) / Cf
+    parameter real BETA         = 0.43,     // Cf / (Cs + Cf + Cin), nominal
     // amplifier
-    parameter real A0       = 2662.0,    // open-loop DC gain, V/V
-    parameter real FC_MHZ   = 41.7,      // crossover of the loop gain A0*BETA
-    parameter real FC_BOOST_MHZ = 98.6,  // its crossover with the dynamic sources on
-    parameter real VOS_MV   = -0.02,      // input-referred offset of the stage
-    // slew, differential output, V/us
-    parameter real SR_PLAIN = 52.6,      // vsw held at vddb
-    parameter real SR_BOOST = 202.0,     // dynamic sources on
-    // boost
-    parameter real E_TH_MV  = 17.8,      // output error at which the detector lets go
-    parameter real T_ON_NS  = 3.8,       // amplify edge to half the dynamic current
-    parameter real T_DEAD_NS = 1.8,      // amplify edge to the output's first move
+    parameter real A0           = 2662.0,   // open-loop DC gain, V/V
+    parameter real FC_MHZ       = 41.7,     // crossover of the loop gain A0*BETA
+    parameter real FC_BOOST_MHZ = 98.6,     // the same, dynamic sources on
+    parameter real VOS_MV       = -0.02,    // input-referred offset of the stage
+    // slew of the output difference, V/us
+    parameter real SR_PLAIN     = 52.6,     // vsw held at vddb
+    parameter real SR_BOOST     = 202.0,    // dynamic sources on
+    // boost and phase timing
+    parameter real E_TH_MV      = 17.8,     // output error at which the detector lets go
+    parameter real T_ON_NS      = 3.8,      // amplify edge to half the dynamic current
+    parameter real T_DEAD_NS    = 1.8,      // amplify edge to the output's first move
+    parameter real T_EQ_NS      = 25.8,     // fall of the output difference under eq
     // wake
-    parameter real T_BIAS_NS = 100.0,    // bias start-up, within one clock (review R7)
-    parameter real T_EQ_NS   = 25.8,     // eq's pull of the output difference to zero
+    parameter real T_BIAS_NS    = 100.0,    // bias start-up, within one clock (review R7)
     // integration
-    parameter real T_STEP_NS = 0.02
+    parameter real T_STEP_NS    = 0.02
 ) (
     input  real  vinp,
     input  real  vinn,
@@ -41,13 +42,13 @@ module furrow_slew #(
     // --------------------------------------------------------------------------
     // Derived constants
     // --------------------------------------------------------------------------
-    localparam real PI       = 3.141592653589793;
-    localparam real T0       = A0 * BETA;                       // loop gain at DC
-    localparam real CLOSED   = GAIN / (1.0 + 1.0 / T0);         // static closed-loop gain
-    localparam real TAU_NS   = 1.0e3 / (2.0 * PI * FC_MHZ);     // linear settling
+    localparam real PI           = 3.141592653589793;
+    localparam real T0           = A0 * BETA;                          // loop gain at DC
+    localparam real CLOSED       = GAIN / (1.0 + 1.0 / T0);            // static gain
+    localparam real TAU_NS       = 1.0e3 / (2.0 * PI * FC_MHZ);        // linear settling
     localparam real TAU_BOOST_NS = 1.0e3 / (2.0 * PI * FC_BOOST_MHZ);
-    localparam real E_TH     = E_TH_MV * 1.0e-3;
-    localparam real VOS      = VOS_MV * 1.0e-3;
+    localparam real E_TH         = E_TH_MV * 1.0e-3;
+    localparam real VOS          = VOS_MV * 1.0e-3;
 
     // --------------------------------------------------------------------------
     // State

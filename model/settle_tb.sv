@@ -6,20 +6,20 @@
 module settle_tb;
 
     // --------------------------------------------------------------------------
-    // Model parameters (scripts/model_bench.py sets them with -P)
+    // Model parameters: scripts/model_bench.py sets each with -P; defaults as the model's
     // --------------------------------------------------------------------------
-    parameter real A0        = 2800.0;
-    parameter real BETA      = 0.43;
-    parameter real FC_MHZ    = 42.0;
-    parameter real FC_BOOST_MHZ = 99.0;
-    parameter real VOS_MV    = 0.0;
-    parameter real SR_PLAIN  = 28.0;
-    parameter real SR_BOOST  = 120.0;
-    parameter real E_TH_MV   = 100.0;
-    parameter real T_ON_NS   = 3.8;
-    parameter real T_DEAD_NS = 2.5;
-    parameter real T_EQ_NS   = 26.0;
-    parameter real VDD       = 1.2;
+    parameter real A0           = 2662.0;
+    parameter real BETA         = 0.43;
+    parameter real FC_MHZ       = 41.7;
+    parameter real FC_BOOST_MHZ = 98.6;
+    parameter real VOS_MV       = -0.02;
+    parameter real SR_PLAIN     = 52.6;
+    parameter real SR_BOOST     = 202.0;
+    parameter real E_TH_MV      = 17.8;
+    parameter real T_ON_NS      = 3.8;
+    parameter real T_DEAD_NS    = 1.8;
+    parameter real T_EQ_NS      = 25.8;
+    parameter real VDD          = 1.2;
 
     // --------------------------------------------------------------------------
     // Sequence
@@ -34,18 +34,18 @@ module settle_tb;
     logic ph1, ph1e, ph2;
 
     furrow_slew #(
-        .A0       (A0),
-        .BETA     (BETA),
-        .FC_MHZ   (FC_MHZ),
-        .FC_BOOST_MHZ(FC_BOOST_MHZ),
-        .VOS_MV   (VOS_MV),
-        .SR_PLAIN (SR_PLAIN),
-        .SR_BOOST (SR_BOOST),
-        .E_TH_MV  (E_TH_MV),
-        .T_ON_NS  (T_ON_NS),
-        .T_DEAD_NS(T_DEAD_NS),
-        .T_EQ_NS  (T_EQ_NS),
-        .T_BIAS_NS(0.0)
+        .A0           (A0),
+        .BETA         (BETA),
+        .FC_MHZ       (FC_MHZ),
+        .FC_BOOST_MHZ (FC_BOOST_MHZ),
+        .VOS_MV       (VOS_MV),
+        .SR_PLAIN     (SR_PLAIN),
+        .SR_BOOST     (SR_BOOST),
+        .E_TH_MV      (E_TH_MV),
+        .T_ON_NS      (T_ON_NS),
+        .T_DEAD_NS    (T_DEAD_NS),
+        .T_EQ_NS      (T_EQ_NS),
+        .T_BIAS_NS    (0.0)
     ) dut (
         .vinp   (vinp),
         .vinn   (vinn),

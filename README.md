@@ -16,8 +16,11 @@ tail gives a plain slew of about 21 to 33 V/µs per output, and the boost, a wea
 on the first-stage outputs with a built-in threshold, carries a full-scale step at 2.3 to 4 times
 that on the extracted core. The boost ratio at slow and slow_cold and the boosted loop margin
 (typ, slow, fast, and fast at 85 C) stand in signoff/pending with their figures; every row under
-fixed-seed mismatch is met. The real-number model, the sequencer's own bench and flow come next
-(signoff/pending lists all that is open).
+fixed-seed mismatch is met. A real-number SystemVerilog model (model/) takes its parameters from
+transistor runs at each corner and meets the transistors' end-of-phase error within the
+specification's 0.05 % at every corner; the sequencer passes its own self-checking bench around the
+model and a reset test in Icarus, and goes through the kit's stock OpenROAD flow. The datasheet and
+the noise estimate come next (signoff/pending lists all that is open).
 
 ## Block diagram
 
@@ -46,10 +49,11 @@ The ota is its extracted layout in every figure below (signoff/furrow-slew.toml 
 key; capacitance extracted, no wire resistance); bias, tg, phdrv, the switched-capacitor network
 and the sequencer are schematic, which is why signoff's table calls the rows "met on the schematic".
 The figures come from the `signoff run signoff/furrow-slew.toml` that `.ci/run` made on a clean
-clone of commit a331c56 (corners typ, slow, slow_cold and fast; fixed-seed mismatch where a row
-says so); its table is build/signoff/furrow-slew/spec/table.md. The commits after it change the
-layout script's keep-out of the matched groups (the same drawing), docs, pending and CI's printing.
-"Worst" is over the corners and samples the row holds, and "Range" spans them. The schematic's
+clone of commit 2de6557 (corners typ, slow, slow_cold and fast; fixed-seed mismatch where a row
+says so); its table is build/signoff/furrow-slew/spec/table.md. Every row that the CI run of a331c56
+held gave the same figures and places here. "Worst" is over the corners and samples the row holds,
+and "Range" spans them. The model row compares the model with the transistors (the ota extracted);
+the seq_* rows are the sequencer's logic and flow, which no analog corner bears on. The schematic's
 figures before the layout are in the history of this file (commit 7a02da5); the crossings of the
 specification's ranges, run on the schematic, are in doc/notes/crossings.md.
 
@@ -84,10 +88,15 @@ specification's ranges, run on the schematic, are in doc/notes/crossings.md.
 | pm_diff_mismatch, 8 samples (≥ 55°) | loop | 72.63…75.6° | 72.63° (fast sample 6) | met |
 | pm_cm1_mismatch, 8 samples (≥ 50°) | loop | 73.56…84.07° | 73.56° (fast sample 3) | met |
 | pm_cm2_mismatch, 8 samples (≥ 50°) | loop | 50.68…69.49° | 50.68° (fast sample 3) | met |
-| model_agreement, seq_* | — | — | — | not built yet, pending |
+| model_agreement: model against transistors (≤ 0.05 %) | model | 0.002687…0.01635% | 0.01635% (slow_cold) | met |
+| seq_bench: failures (= 0) | seqtb | 0 | 0 | met |
+| seq_reset: unknown outputs (= 0) | seqtb | 0 | 0 | met |
+| seq_setup_slack, slow and fast, 5 % derate (≥ 0 ns) | flow | 9.182 ns | 9.182 ns | met |
+| seq_hold_slack, slow and fast, 5 % derate (≥ 0 ns) | flow | 0.1069 ns | 0.1069 ns | met |
+| seq_route: violations (= 0) | flow | 0 | 0 | met |
 
-The drawn core's own configuration, signoff/ota.toml (run on the same commit outside `.ci/run`,
-which stopped at the first configuration's open rows) ended SIGNOFF PASS: drc no violation in the
+The drawn core's own configuration, signoff/ota.toml (CI run of a331c56; the CI run of 2de6557
+gave the same) ended SIGNOFF PASS: drc no violation in the
 kit's KLayout decks (density not run, antenna rules not run), lvs 102 devices and 21 ports match,
 pex 1275 fF of wiring, settling 0.0080 to 0.0098 % at the four corners (worst 0.00975 % at slow),
 and the planted layout fault (tests/faults/cap_plates_swapped.patch) caught by lvs.
@@ -98,13 +107,57 @@ corners; 0.5 mV on the schematic), settling error 0.0089 % (0.0032 % on the sche
 extracted wiring of the main nets (pex of signoff/ota.toml on the drawing of a331c56): o1p 91 fF, o1n 108 fF, o1cs 46 fF,
 xp 21 fF, xn 29 fF, det 16 fF, vsw 38 fF; what it cost and how it was kept down is in
 doc/notes/layout-wiring.md. The boost's waveforms at typ (schematic, CI run of 7a02da5) are in
-doc/boost_slew.png. CI time: 2830 s (47 minutes) on 8 cores for the whole of .ci/run on a clean
-clone of a54121b, 18350 s of bench run time, both configurations (signoff/pending: ci_time); that
-run ended SIGNOFF OPEN for furrow-slew and SIGNOFF PASS for ota, and its table of furrow-slew's rows
-gave the same worst figures and places as the run of a331c56 above.
+doc/boost_slew.png. CI time: 2797 s (47 minutes) on 8 cores for the whole of .ci/run on a clean
+clone of 2de6557, 17850 s of bench run time, both configurations (signoff/pending: ci_time); that
+run ended SIGNOFF OPEN for furrow-slew, with its three planted faults caught, and SIGNOFF PASS for
+ota.
 
 Noise: not estimated yet (ngspice's .noise of the amplifier core is on the pending list; the noise
 of this clocked circuit will be an estimate from .noise, said so).
+
+## Model and sequencer
+
+model/furrow_slew.sv is a real-number SystemVerilog model of the stage, written as its equations:
+the sample taken when ph1e falls, a static gain GAIN/(1 + 1/(A0·BETA)) with the input-referred
+offset, a first-order approach to it at the loop's crossover, the slew limit of the state that the
+boost is in (plain, or boosted once the turn-on delay has passed and while the error exceeds the
+detector's release level, with the boosted crossover), the amplify edge's dead time, the fall of the
+output difference under eq, and power-down and hold, in which the output is wrong (both outputs at
+vss, or the difference held at zero). The command bench `model` (scripts/model_bench.py) takes
+every parameter at each corner from its own transistor runs on the extracted core: the loop bench's
+deck for A0 and both crossovers, a plain and an offset run, and the settle sequence, whose second
+sample gives the boosted slew and the boost's timing and whose third and fourth give the
+end-of-phase errors that the model is held to (doc/notes/model.md). Table 2 gives the parameters
+of the CI run of 2de6557.
+
+| Corner | A0 (dB) | fc / boosted (MHz) | slew plain / boosted (V/µs) | boost on (ns) | offset (mV) | delta (%) |
+|---|---|---|---|---|---|---|
+| typ | 68.5 | 41.7 / 98.6 | 52.6 / 202 | 3.8 | −0.021 | 0.0049 |
+| slow | 61.9 | 30.5 / 73.3 | 43.7 / 119 | 5.8 | −0.005 | 0.0156 |
+| slow_cold | 65.3 | 37.8 / 89.8 | 43.1 / 111 | 5.0 | −0.046 | 0.0163 |
+| fast | 73.0 | 55.9 / 131 | 63.6 / 266 | 2.8 | −0.024 | 0.0027 |
+
+The model reads the static error low by up to 0.016 % of 1.2 V at slow and slow_cold, where the
+transistors lose gain at the ends of the output swing; its settling time (information only) is 2 to
+5 ns longer than the transistors' (19.7 against 17.7 ns at typ). The slew figures here are of the
+output difference; the rows boost_ratio_p and _n take each output alone.
+
+The sequencer's bench benches/seqtb.sv (83 checks, Icarus) runs rtl/wake_seq.sv around the model:
+en rising 1 ns after and 1 and 2 ns before a clock edge, en falling with the clock running and
+stopped high and low, rst_n pulsed during the wake and a fresh wake after it, and the output wrong
+before the wake allows it and right, within 2 mV of twice the input, from the eighth clock on, for
+samples of both signs. benches/reset_tb.sv (38 checks) counts outputs that are x or z after reset.
+flow/run_flow.py takes wake_seq through the kit's stock OpenROAD flow (CORNERS slow fast with the
+kit's Liberty, a 5 % derate in the SDC, the clock-tree and track settings of `signoff help
+closing`): 32 cells (8 flops) and fill on a 141 × 147 µm die, in 47 s in the CI run of 2de6557.
+There its worst setup slack, 9.18 ns at slow, is the 10 ns bound on en's and rst_n's paths to the
+clears; the clock group's is 61.4 ns against the outputs' half-period constraint. Its hold slack,
+0.107 ns at fast, sits just above the flow's repair margin of 0.1 ns.
+
+The planted faults were each caught in the CI run of 2de6557: tests/faults/cc_half.patch (Cc at
+half its area, schematic and layout) fails pm_diff at 52.3° at fast; on the patched tree, outside
+CI, the model bench at typ printed fc_mhz 69.2 MHz against 41.7 (doc/notes/model.md, section 4).
+tests/faults/hold_released_early.patch (hold released at edge 4) fails seq_bench with 9 failures.
 
 ## Layout
 
@@ -134,13 +187,15 @@ Icarus Verilog 13, Python 3 with pip):
     make sim      # builds the sequencer image, runs the typical transfer and settle benches, prints their figures
     make check    # the project's tests (pytest), then `signoff run` on every configuration in signoff/
 
-Two more targets stay outside CI: `make plots` redraws doc/boost_slew.png from a settle run at typ,
+`make model`, `make seqtb` and `make flow` run the model's bench at typ, the sequencer's benches and
+its flow alone, as CI runs them. Two more targets stay outside CI: `make plots` redraws
+doc/boost_slew.png from a settle run at typ,
 and `make crossings` runs each block's shortest bench at the six corner crossings and writes
 build/crossings/table.md (about 20 minutes on 8 cores).
 
 `.ci/run` installs what the project uses (make and patch from Debian, numpy, pytest, matplotlib and
-klayout from PyPI), checks that the machine's ngspice, Icarus, signoff, KLayout, Magic, Netgen and
-kit are there, calls `make check` (tests, `make rules`, then `signoff run` on each configuration),
+klayout from PyPI), checks that the machine's ngspice, Icarus, signoff, KLayout, Magic, Netgen,
+OpenROAD, Yosys, the OpenROAD flow scripts and the kit are there, calls `make check` (tests, `make rules`, then `signoff run` on each configuration),
 and prints the time of each bench run.
 
 The project needs **signoff**, the machine's sign-off command (`signoff help`): it runs every bench
@@ -153,10 +208,17 @@ SIGNOFF OPEN means that everything that failed is in signoff/pending.
 
 - cells/ — SPICE subcircuits, a reason beside each size
 - layout/ — ota.py (the core's layout script), rules.py (the project's LU.b and wide-spacing check)
-- benches/ — ngspice decks (env.inc: clocks, next-stage load, reference source; returnmap_*.sp and
-  returnmap.toml: the loops of the return-map tool; wake_seq_cosim.inc: the co-simulated sequencer)
+- benches/ — ngspice decks (env.inc: clocks, next-stage load, reference source; sequence.inc: the
+  settle sequence's phases and input; returnmap_*.sp and returnmap.toml: the loops of the
+  return-map tool; wake_seq_cosim.inc: the co-simulated sequencer); seqtb.sv and reset_tb.sv, the
+  sequencer's benches in Icarus
 - rtl/ — wake_seq.sv and rtl.mk (its Icarus image for ngspice's d_cosim)
+- model/ — furrow_slew.sv (the real-number model), settle_tb.sv (the model on the settle
+  sequence), step.sp (the transistor runs behind its parameters)
+- flow/ — the stock OpenROAD flow's configuration for wake_seq, its constraints, hooks and
+  run_flow.py (runs it and reads its reports)
 - scripts/ — returnmap.py (return-map tool), spectrum.py (SFDR of a coherent record),
+  model_bench.py (the model's bench), seqtb.py (runs the sequencer's benches),
   bench_times.py (CI's bench times), plot_boost.py (the boost's waveforms), plot_layout.py (the
   layout's picture), crossings.py (the crossings run)
 - crossings/ — the configuration of the corner crossings, run by `make crossings` outside CI

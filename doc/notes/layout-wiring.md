@@ -63,3 +63,6 @@ schematic, each a PSP instance that every time step evaluates. The benches' run 
 idle 1317 s), and `signoff run signoff/furrow-slew.toml` alone took 2130 s for its rows. No row's
 samples or corners were cut to win the time back. The CI run of a54121b took 2830 s for the whole
 of .ci/run (18350 s of bench run time); the aim of 30 minutes stands unmet in signoff/pending.
+The CI run of 2de6557, which adds the model bench (673 s at four corners), the sequencer's benches
+and its flow (51 s) and two faults, took 2797 s (17084 s of bench run time for furrow-slew, 766 s for
+ota): wake 5968 s, settle 4040 s, sfdr 2444 s, transfer 1452 s, idle 1287 s.
