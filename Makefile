@@ -10,7 +10,7 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim check test signoff deps plots crossings layout rules model seqtb flow
+.PHONY: all sim check test signoff deps plots crossings layout rules model seqtb flow noise results-table
 all: rtl
 
 include rtl/rtl.mk
@@ -35,6 +35,16 @@ test: deps rtl
 # The model's parameters from transistor runs at typ, and its agreement with them
 model: deps rtl layout
 	$(SIGNOFF) sim signoff/furrow-slew.toml model --corner typ --samples 0
+
+# The amplifier's noise in the amplify phase at typ, an estimate from .noise
+noise: deps rtl layout
+	$(SIGNOFF) sim signoff/furrow-slew.toml noise --corner typ --samples 0
+
+# The datasheet's results table from the last `make signoff` (RUN names that run)
+RUN ?= the last make signoff of the working tree
+results-table:
+	$(PYTHON) scripts/results_table.py build/signoff/furrow-slew/spec/values.csv \
+	    --config signoff/furrow-slew.toml --pending signoff/pending --run "$(RUN)" --out doc/results_table.rst
 
 # The sequencer's benches around the model, in Icarus
 seqtb: deps
@@ -62,10 +72,21 @@ check: test rules signoff
 doc/ota_layout.png: build/gds/ota.gds scripts/plot_layout.py
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -t -r scripts/plot_layout.py -rd gds=$< -rd png=$@
 
-# signoff sim exits 1 while a row is missed, so the plot's own checks decide the status
-plots: deps doc/ota_layout.png
-	-$(SIGNOFF) sim signoff/furrow-slew.toml settle --corner typ --samples 0
-	$(PYTHON) scripts/plot_boost.py build/signoff/furrow-slew.sim.settle/spec/settle/typ --corner typ --out doc/boost_slew.png
+# The datasheet's curves at typ, each from its own run; signoff sim exits 1 while a row is
+# missed, so each plot script checks its run itself
+PLOT_RUNS := build/plots
+plots: deps rtl layout doc/ota_layout.png
+	rm -rf $(PLOT_RUNS) && mkdir -p $(PLOT_RUNS)
+	-$(SIGNOFF) sim signoff/furrow-slew.toml settle    --corner typ --samples 0 --out $(PLOT_RUNS)/settle
+	$(PYTHON) scripts/plot_boost.py $(PLOT_RUNS)/settle/spec/settle/typ --corner typ --out doc/boost_slew.png
+	-$(SIGNOFF) sim signoff/furrow-slew.toml loop      --corner typ --samples 0 --out $(PLOT_RUNS)/loop
+	$(PYTHON) scripts/plot_datasheet.py loop      $(PLOT_RUNS)/loop      --out doc/loop_gain.png
+	-$(SIGNOFF) sim signoff/furrow-slew.toml sfdr      --corner typ --samples 0 --out $(PLOT_RUNS)/sfdr
+	$(PYTHON) scripts/plot_datasheet.py sfdr      $(PLOT_RUNS)/sfdr      --out doc/sfdr_spectrum.png
+	-$(SIGNOFF) sim signoff/furrow-slew.toml wake      --corner typ --samples 0 --out $(PLOT_RUNS)/wake
+	$(PYTHON) scripts/plot_datasheet.py wake      $(PLOT_RUNS)/wake      --out doc/wake.png
+	-$(SIGNOFF) sim signoff/furrow-slew.toml returnmap --corner typ --samples 0 --out $(PLOT_RUNS)/returnmap
+	$(PYTHON) scripts/plot_datasheet.py returnmap $(PLOT_RUNS)/returnmap --out doc/return_map.png
 
 crossings: deps rtl
 	$(PYTHON) scripts/crossings.py

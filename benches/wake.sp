@@ -116,11 +116,18 @@ Rg6 a6 gpvsw 500
 
 .save v(ldp) v(ldn) v(topp) v(topn) v(vinp) v(vinn) v(hold) v(xst.eq) v(xst.xota.o1p)
 .save v(xst.xota.o1n) v(xst.xota.vsw)
+* output and sequencer lines for the datasheet's plot
+.save v(outp) v(outn) v(en) v(bias_en) v(amp_en) v(ready)
 
 .control
 tran 0.1n 1.075u 0 0.1n
 let ld = v(ldp) - v(topp) - v(ldn) + v(topn)
 let vd = v(vinp) - v(vinn)
+* output difference and sequencer lines for the datasheet's plot
+let wake_out = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt wake_out v(en) v(bias_en) v(amp_en) v(hold) v(ready)
 let np = length(time)
 * a vector's value at time tq: linear interpolation between the two time points around it (no
 * measure that can fail). First the values at the release instant, before the switches open.

@@ -14,7 +14,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-# ---- Settings -----------------------------------------------------------------
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
 FLOW_DIR     = Path(__file__).resolve().parent
 ROOT_DIR     = FLOW_DIR.parent
 CONFIG       = FLOW_DIR / "config.mk"
@@ -29,7 +31,9 @@ MAKE_LOG     = "make.log"
 # The per-corner report rounds to 4 digits; the metrics JSON keeps 6.
 AGREE_NS     = 0.0005
 
-# ---- Report files -------------------------------------------------------------
+# ------------------------------------------------------------------------------
+# Report files
+# ------------------------------------------------------------------------------
 CORNER_RPT   = "reports/{p}/{d}/{v}/6_corner_slack.rpt"
 FINISH_JSON  = "logs/{p}/{d}/{v}/6_report.json"
 ROUTE_JSON   = "logs/{p}/{d}/{v}/5_2_route.json"
@@ -49,7 +53,9 @@ class FlowError(Exception):
     """A flow or report that gives no figure."""
 
 
-# ---- Flow ---------------------------------------------------------------------
+# ------------------------------------------------------------------------------
+# Flow
+# ------------------------------------------------------------------------------
 def report_path(workdir, pattern):
     return Path(workdir) / pattern.format(p=PLATFORM, d=DESIGN, v=VARIANT)
 
@@ -91,7 +97,9 @@ def run_flow(workdir, timeout):
         raise FlowError(f"the flow exited with {code}; see {log}")
 
 
-# ---- Report reader ------------------------------------------------------------
+# ------------------------------------------------------------------------------
+# Report reader
+# ------------------------------------------------------------------------------
 def read_text(path):
     try:
         return Path(path).read_text()
@@ -170,7 +178,9 @@ def figures(workdir, corners=CORNERS):
     return found
 
 
-# ---- Command line -------------------------------------------------------------
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
 def main(argv=None):
     parser = argparse.ArgumentParser(description="wake_seq through the stock flow; three sign-off figures")
     parser.add_argument("--workdir", default=str(ROOT_DIR / "build" / "flow"), help="the run's folder")

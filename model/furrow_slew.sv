@@ -4,7 +4,8 @@
 `timescale 1ns / 1ps
 
 module furrow_slew #(
-    // Defaults: the model bench at typ on the extracted core (doc/notes/model.md, Table 2).
+    // Defaults: the model bench at typ on the extracted core (note "The real-number model and
+    // its bench", Table 3).
     // network
     parameter real GAIN         = 2.0,      // (Cs + Cf) / Cf
     parameter real BETA         = 0.43,     // Cf / (Cs + Cf + Cin), nominal

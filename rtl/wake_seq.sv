@@ -1,20 +1,6 @@
-// wake_seq: wake sequencer of the furrow-slew stage.
-//
-// Counting the rising clock edges after en rises (en set up before edge 1):
-//   edges 1 and 2  two-flop synchronizer on en's rise
-//   edge 2         bias_en rises  (the second synchronizer flop drives it)
-//   edge 3         amp_en and hold rise
-//   edge 5         hold is released
-//   edge 8         ready rises: the first correct output ends with cycle 6
-//
-// en low, or rst_n low, clears every flop asynchronously, so the stage powers
-// down even when the clock stops together with en. Only en's rise is
-// synchronized: en (with rst_n) is the asynchronous clear of the two
-// synchronizer flops, whose D is 1 (the reset-synchronizer pattern). The other
-// flops leave their clear while their D is still 0, so only the synchronizer
-// sees en's release near a clock edge.
-//
-// Every output comes straight from a flop: no glitch reaches the analog pins.
+// ------------------------------------------------------------------------------
+// wake_seq.sv  wake sequencer of the furrow-slew stage
+// ------------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
 
@@ -28,24 +14,30 @@ module wake_seq (
     output logic ready
 );
 
-    // Asynchronous clear of every flop: power-down needs no clock edge.
+    // ---- Clear
+    // en low, or rst_n low, clears every flop asynchronously, so the stage powers down even when
+    // the clock stops together with en.
     logic clr_n;
     assign clr_n = rst_n & en;
 
-    // Synchronizer: sync1 at edge 1, bias_en (the second flop) at edge 2.
+    // ---- Synchronizer
+    // Only en's rise is synchronized: en (with rst_n) clears the two synchronizer flops, whose D is
+    // 1 (the reset-synchronizer pattern). The other flops leave their clear while their D is still 0.
     logic sync1;
     always_ff @(posedge clk or negedge clr_n) begin
         if (!clr_n) begin
             sync1   <= 1'b0;
             bias_en <= 1'b0;
         end else begin
-            sync1   <= 1'b1;
-            bias_en <= sync1;
+            sync1   <= 1'b1;                          // edge 1
+            bias_en <= sync1;                         // edge 2
         end
     end
 
-    // Edges counted once bias_en is high: 1 after edge 3, ... 5 after edge 7,
-    // where it stops. Three bits reach the last count that ready needs.
+    // ---- Count and outputs
+    // Edges counted once bias_en is high: 1 after edge 3, ... 5 after edge 7, where it stops.
+    // Three bits reach the last count that ready needs.
+    // Every output comes straight from a flop: no glitch reaches the analog pins.
     localparam logic [2:0] LAST = 3'd5;
     logic [2:0] count;
 

@@ -1,15 +1,12 @@
 #!/usr/bin/env python3
-"""Wall time of each bench run of a signoff run, from its run folders.
-
-signoff writes each run's deck (run.sp, or header.spice for a command bench) when the run starts
-and its log (run.log, or command.log) until it ends; the difference of their modification times is
-the run's wall time. Prints one line a bench: runs, total and longest seconds, and the sum.
-Usage: bench_times.py OUT   (OUT: signoff's out folder, e.g. build/signoff/furrow-slew)
-"""
+# ------------------------------------------------------------------------------
+# bench_times.py  wall time of each bench run of signoff
+# ------------------------------------------------------------------------------
 import sys
 from collections import defaultdict
 from pathlib import Path
 
+# (deck, log): signoff writes the deck when a run starts and the log until it ends
 PAIRS = (("run.sp", "run.log"), ("header.spice", "command.log"))
 
 
@@ -36,6 +33,7 @@ def table(found):
     return lines
 
 
+# OUT: signoff's out folder, e.g. build/signoff/furrow-slew
 def main(argv):
     if len(argv) != 2:
         sys.exit("usage: bench_times.py OUT")

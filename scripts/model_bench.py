@@ -239,7 +239,7 @@ def model_run(workdir, p, vdd):
               "VOS_MV": p["vos_mv"], "SR_PLAIN": p["sr_plain_vus"], "SR_BOOST": p["sr_boost_vus"],
               "E_TH_MV": p["e_th_mv"], "T_ON_NS": p["boost_on_ns"], "T_DEAD_NS": p["dead_ns"],
               "T_EQ_NS": p["eq_ns"], "VDD": vdd}
-    command = ["iverilog", "-g2012", "-Wall", "-o", "model.vvp", "-s", "settle_tb"]
+    command = ["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "model"), "-o", "model.vvp", "-s", "settle_tb"]
     command += [f"-Psettle_tb.{name}={value:.9g}" for name, value in values.items()]
     command += [str(ROOT / "model" / "furrow_slew.sv"), str(ROOT / "model" / "settle_tb.sv")]
     run(command, workdir, "model_build.log", "model build")

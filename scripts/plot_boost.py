@@ -53,14 +53,14 @@ def read_runs(folder):
     return {run: read_wave(folder / f"wave_{run}.txt") for run, *_ in RUNS}
 
 
-def plot(waves, corner, out):
+def plot(waves, corner, source, out):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     from matplotlib.lines import Line2D
 
     figure, axes = plt.subplots(4, 1, sharex=True, figsize=(8, 9), dpi=100)
-    figure.suptitle(f"settle bench, {corner} corner, schematic: boosted, plain and forced runs")
+    figure.suptitle(f"settle bench, {corner} corner, {source}: boosted, plain and forced runs")
 
     # Draw the boosted run on top: where the boost never fires it equals the plain run and hides it.
     for run, label, color, layer in RUNS:
@@ -105,6 +105,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Plot the boosted, plain and forced runs of the settle bench.")
     parser.add_argument("folder", help="the settle run folder holding wave_normal.txt, wave_plain.txt, wave_forced.txt")
     parser.add_argument("--corner", required=True, help="corner of the run, named in the title")
+    parser.add_argument("--source", default="extracted ota", help="what was simulated, named in the title")
     parser.add_argument("--out", help="PNG to write (default: boost_slew.png in the folder)")
     args = parser.parse_args(argv)
     out = Path(args.out) if args.out else Path(args.folder) / "boost_slew.png"
@@ -113,7 +114,7 @@ def main(argv=None):
     except WaveError as error:
         print(f"plot_boost: {error}", file=sys.stderr)
         return 1
-    plot(waves, args.corner, out)
+    plot(waves, args.corner, args.source, out)
     print(f"plot_boost: wrote {out}")
     return 0
 

@@ -1,43 +1,8 @@
 #!/usr/bin/env python3
-"""Return map of broken feedback loops: counts the DC operating states of each loop.
-
-A positive feedback loop broken at one node, driven there with x and read back as f(x), has its DC
-operating states where f(x) = x. The .op analysis finds one of them and hides the others, so this
-tool sweeps x with ngspice's DC analysis, up (start to stop) and down (stop to start), and counts
-the sign changes of g(x) = f(x) - x. Method: "Slew-rate enhancement and trojan state avoiding for
-fully-differential operational amplifier", Chapter 4.3.
-
-    python3 scripts/returnmap.py LOOPS.toml --netlist FILE --header FILE --workdir DIR [--vdd V]
-
-LOOPS.toml holds one [[loop]] table per loop (name, deck, source, ret, start, stop, points, and the
-optional params table and [[loop.split]] tables); see the module's LOOP_KEYS and SPLIT_KEYS.
-Paths in it are relative to the current folder (the project's root under signoff).
-
-For each loop that runs, stdout gets one line `crossings = N  (loop ...; split ...; x A..B V,
-P points up and down)`, N being the loop's DC states. A loop whose sweeps show another state than
-its crossings (hysteresis, a jump in f, a re-sweep that finds another state, or different crossing
-counts up and down) fails as a figure: N is then at least 2 (the larger crossing count of the two
-sweeps, or 2 if that is more) and the parenthesis and stderr say what was found; the run is sound, so
-this alone leaves the exit status at 0 and the figure fails the one-state row. A loop that can't be
-measured (an ngspice error or non-convergence, a garbled or missing sweep, a jump check that can't
-decide) has no figure: message on stderr, exit 1.
-
-Criteria (the constants below):
-- hysteresis: at some x the up and down sweeps differ by more than max(5 mV, 1% of the swing of f),
-  the swing being the range of f over both sweeps;
-- jump: an interval of the up sweep where f steps by at least J = max(20 mV, 2% of the swing) is
-  swept again with 33 points (32 sub-intervals), from a fresh operating point at its lower end. A
-  sub-interval that still holds a step of at least J and at least half of its parent's step is swept
-  again in turn, 4 levels deep (the first interval refined 32^4, about 1e6 times). A step that keeps
-  half its size in one sub-interval through all 4 levels is a jump (a discontinuity of f). A steep
-  but continuous return spreads over several sub-intervals once the refinement resolves it, and
-  drops out: from a 241-point sweep of 1.8 V that holds for any slope below about 1e8. A re-sweep
-  that does not meet the sweep's own values at its ends (within the hysteresis tolerance) means the
-  circuit holds another state there, and fails too;
-- crossings: sign changes of g along the up sweep; a run of exact zeros counts once (a state that
-  touches the diagonal is a state). A state at the very end of the range shows only as the rounding
-  of g there: sweep a little beyond the rails (e.g. -vdd/4 to 5*vdd/4) so that every state is inside.
-"""
+# ------------------------------------------------------------------------------
+# returnmap.py  return maps of broken loops: their DC states
+# ------------------------------------------------------------------------------
+"""Return map of broken feedback loops: counts the DC operating states of each loop."""
 
 import argparse
 import math
@@ -54,23 +19,32 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from wrdata import read_columns  # noqa: E402
 
-HYST_ABS = 5e-3        # V, hysteresis tolerance floor
-HYST_REL = 0.01        # of the swing of f
-JUMP_ABS = 20e-3       # V, step of f that is re-swept
-JUMP_REL = 0.02        # of the swing of f
-FINE_POINTS = 33       # points of each re-sweep of a steep interval
-FINE_LEVELS = 4        # re-sweeps nested this deep before a step is called a jump
-JUMP_KEEP = 0.5        # a step that keeps this share of itself in one sub-interval stays a step
-FINE_MAX_INTERVALS = 400  # steep intervals re-swept in one level at most
-GRID_TOL = 1e-3        # of one step: how far a written x may sit from its grid point
-DIGITS = 15            # significant digits that wrdata writes
+# ---- Criteria
+# .op finds one DC state and hides the others, so each loop is swept up and down and the sign
+# changes of g(x) = f(x) - x are counted ("Slew-rate enhancement and trojan state avoiding for
+# fully-differential operational amplifier", Chapter 4.3).
+# hysteresis: up and down sweeps differ by more than max(HYST_ABS, HYST_REL of the swing of f)
+HYST_ABS           = 5e-3    # V, hysteresis tolerance floor
+HYST_REL           = 0.01    # of the swing of f
+# jump: a step that keeps JUMP_KEEP of itself in one sub-interval through FINE_LEVELS re-sweeps.
+# A steep but continuous return spreads over several sub-intervals and drops out: from a 241-point
+# sweep of 1.8 V that holds for any slope below about 1e8.
+JUMP_ABS           = 20e-3   # V, step of f that is re-swept
+JUMP_REL           = 0.02    # of the swing of f
+FINE_POINTS        = 33      # points of each re-sweep of a steep interval
+FINE_LEVELS        = 4       # re-sweeps nested this deep before a step is called a jump
+JUMP_KEEP          = 0.5     # a step that keeps this share of itself in one sub-interval stays a step
+FINE_MAX_INTERVALS = 400     # steep intervals re-swept in one level at most
+GRID_TOL           = 1e-3    # of one step: how far a written x may sit from its grid point
+DIGITS             = 15      # significant digits that wrdata writes
 
-LOOP_KEYS = {"name", "deck", "source", "ret", "start", "stop", "points", "params", "split"}
+# ---- Loops file
+LOOP_KEYS     = {"name", "deck", "source", "ret", "start", "stop", "points", "params", "split"}
 LOOP_REQUIRED = {"name", "deck", "source", "ret", "start", "stop", "points"}
-SPLIT_KEYS = {"subckt", "node", "to"}
-SPLIT_CHOICE = {"instances", "gates"}            # one of the two picks the statements
+SPLIT_KEYS    = {"subckt", "node", "to"}
+SPLIT_CHOICE  = {"instances", "gates"}   # one of the two picks the statements
 
-# ngspice log lines that mean the run did not give a clean solution.
+# ---- ngspice log lines of a run without a clean solution
 LOG_FAILURES = [
     (re.compile(r"\berror\b", re.I), "ngspice error"),
     (re.compile(r"aborted", re.I), "analysis aborted"),
@@ -93,7 +67,9 @@ class ReturnMapError(Exception):
     """A loop, file or run that can't give a clean return map."""
 
 
-# ---------------------------------------------------------------- sweep range: numbers and vdd
+# ------------------------------------------------------------------------------
+# Sweep range: numbers and vdd
+# ------------------------------------------------------------------------------
 
 _RANGE_TOKEN = re.compile(r"\s*(?:(\d+\.?\d*(?:[eE][-+]?\d+)?|\.\d+(?:[eE][-+]?\d+)?)|(vdd)|([-+*/]))", re.I)
 
@@ -159,7 +135,9 @@ def parse_range(value, vdd, what="value"):
     return total
 
 
-# ---------------------------------------------------------------- netlist statements and the split
+# ------------------------------------------------------------------------------
+# Netlist statements and the split
+# ------------------------------------------------------------------------------
 
 def _code_spans(line):
     """Token spans (start, end) of one physical line, without its inline comment or '+' mark."""
@@ -306,7 +284,9 @@ def split_netlist(text, splits, folder=Path(".")):
     return "\n".join(lines) + "\n"
 
 
-# ---------------------------------------------------------------- the loops file
+# ------------------------------------------------------------------------------
+# The loops file
+# ------------------------------------------------------------------------------
 
 def _name(value, what):
     if not isinstance(value, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_.]*", value):
@@ -381,7 +361,9 @@ def read_loops(path, vdd):
     return result
 
 
-# ---------------------------------------------------------------- ngspice runs and their files
+# ------------------------------------------------------------------------------
+# ngspice runs and their files
+# ------------------------------------------------------------------------------
 
 def grid(start, stop, points):
     return start + (stop - start) * np.arange(points) / (points - 1)
@@ -452,8 +434,12 @@ def write_deck(path, loop, header, netlist, deck, sweeps):
     path.write_text("\n".join(lines) + "\n")
 
 
-# ---------------------------------------------------------------- the analysis
+# ------------------------------------------------------------------------------
+# The analysis
+# ------------------------------------------------------------------------------
 
+# A state at the very end of the range shows only as the rounding of g there: sweep a little beyond
+# the rails (e.g. -vdd/4 to 5*vdd/4) so that every state is inside.
 def count_crossings(g):
     """Sign changes of g; a run of exact zeros counts once."""
     signs = np.sign(np.asarray(g, dtype=float))
@@ -532,7 +518,7 @@ class Loop:
                 for i, ((a, b, n), name) in enumerate(zip(sweeps, files))]
 
     def jumps(self, x, f, hyst_tol, jump_tol):
-        """Problems found by re-sweeping each steep interval of the up sweep (see the module's notes)."""
+        """Problems found by re-sweeping each steep interval of the up sweep (see the jump criterion)."""
         pending = [(x[i], x[i + 1], f[i], f[i + 1]) for i in range(len(x) - 1)
                    if abs(f[i + 1] - f[i]) >= jump_tol]
         problems = []

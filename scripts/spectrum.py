@@ -1,18 +1,8 @@
 #!/usr/bin/env python3
-"""SFDR of a coherent record: the post script of the sfdr bench.
-
-    python3 scripts/spectrum.py FILE --first T0 --period T --count 64 [--bin 31]
-
-FILE is ngspice wrdata output with two columns: time, and the differential output on the next
-stage's sampling capacitors. The record is the value at T0 + k*T, k = 0..count-1, by linear
-interpolation between the file's rows. The record is coherent (the tone has `bin` cycles in `count`
-samples), so its FFT takes no window. The fundamental must be the largest bin other than DC; the
-largest spur is the largest of every other bin but DC, up to count/2.
-
-Prints `sfdr_dbc = X` (fundamental power over largest spur, dB) and, as lines that are not figures,
-the spur's bin and the fundamental's amplitude. Exit 1 with a message on a missing or garbled file,
-too few rows, non-finite values, an instant outside the record, or a tone in another bin than told.
-"""
+# ------------------------------------------------------------------------------
+# spectrum.py  SFDR of a coherent record
+# ------------------------------------------------------------------------------
+"""SFDR of a coherent record: the post script of the sfdr bench."""
 
 import argparse
 import math
@@ -52,6 +42,12 @@ def sample(time, value, first, period, count):
     if len(time) < count:
         raise SpectrumError(f"the file has {len(time)} rows, fewer than the {count} samples it must give")
     return np.interp(instants, time, value)
+
+
+# The record is coherent (the tone has `bin` cycles in `count` samples), so its FFT takes no window.
+def power(record):
+    """Power of each bin, DC to count/2, of the unwindowed FFT."""
+    return np.abs(np.fft.rfft(record)) ** 2
 
 
 def sfdr(record, tone_bin):

@@ -1,4 +1,6 @@
-"""Reading ngspice wrdata files: one scale column and one or more value columns a line."""
+# ------------------------------------------------------------------------------
+# wrdata.py  reading ngspice wrdata files
+# ------------------------------------------------------------------------------
 from pathlib import Path
 
 

@@ -1,4 +1,6 @@
-"""Tests of scripts/bench_times.py on run folders with set modification times."""
+# ------------------------------------------------------------------------------
+# test_bench_times.py  scripts/bench_times.py on made-up run folders
+# ------------------------------------------------------------------------------
 import os
 import subprocess
 import sys

@@ -11,13 +11,17 @@ from pathlib import Path
 
 import pytest
 
-# ---- Module under test --------------------------------------------------------
+# ------------------------------------------------------------------------------
+# Module under test
+# ------------------------------------------------------------------------------
 SCRIPT = Path(__file__).resolve().parent.parent / "flow" / "run_flow.py"
 SPEC   = importlib.util.spec_from_file_location("run_flow", SCRIPT)
 flow   = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(flow)
 
-# ---- Made-up reports ----------------------------------------------------------
+# ------------------------------------------------------------------------------
+# Made-up reports
+# ------------------------------------------------------------------------------
 SECTION = """corner {corner} {check}
 Group                                    Slack
 ----------------------------------------------
@@ -67,7 +71,9 @@ def run_cli(root):
                           capture_output=True, text=True)
 
 
-# ---- Known answers ------------------------------------------------------------
+# ------------------------------------------------------------------------------
+# Known answers
+# ------------------------------------------------------------------------------
 @pytest.mark.parametrize("slacks, setup, hold", [
     (both_corners(1.25, 3.5, 0.40, 0.12), (1.25, "slow"), (0.12, "fast")),
     (both_corners(3.5, 1.25, 0.12, 0.40), (1.25, "fast"), (0.12, "slow")),
@@ -94,7 +100,9 @@ def test_cli_prints_three_figures(tmp_path):
     assert len(re.findall(r"(?m)^# \w+ from \S+", done.stderr)) == 3
 
 
-# ---- Failures -----------------------------------------------------------------
+# ------------------------------------------------------------------------------
+# Failures
+# ------------------------------------------------------------------------------
 def test_missing_corner_fails(tmp_path):
     slacks = both_corners(1.25, 3.5, 0.40, 0.12)
     del slacks["fast", "hold"]

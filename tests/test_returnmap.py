@@ -1,7 +1,6 @@
-"""scripts/returnmap.py: loops broken, swept up and down with ngspice DC, crossings counted.
-
-The circuits in tests/cases/ use ngspice's built-in level-1 MOS models, so they need no kit.
-"""
+# ------------------------------------------------------------------------------
+# test_returnmap.py  scripts/returnmap.py on small circuits
+# ------------------------------------------------------------------------------
 
 import importlib.util
 import os
@@ -15,7 +14,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "returnmap.py"
-CASES = ROOT / "tests" / "cases"
+CASES = ROOT / "tests" / "cases"        # level-1 MOS models built into ngspice: no kit needed
 CELLS = CASES / "returnmap_cells.sp"
 HEADER = CASES / "returnmap_header.sp"
 
@@ -36,7 +35,9 @@ def figures(stdout):
     return [line for line in stdout.splitlines() if FIGURE.match(line)]
 
 
-# ---------------------------------------------------------------- whole runs on ngspice
+# ------------------------------------------------------------------------------
+# Whole runs on ngspice
+# ------------------------------------------------------------------------------
 
 def test_latch_has_three_crossings(tmp_path):
     done = run(CASES / "returnmap_latch.toml", tmp_path, "--vdd", "1.2")
@@ -139,7 +140,9 @@ def test_missing_netlist_fails(tmp_path):
     assert done.returncode == 1 and "none.sp" in done.stderr
 
 
-# ---------------------------------------------------------------- the reader of wrdata files
+# ------------------------------------------------------------------------------
+# The reader of wrdata files
+# ------------------------------------------------------------------------------
 
 def _sweep(path, x, f):
     path.write_text("".join(f" {a:.15e}  {b:.15e} \n" for a, b in zip(x, f)))
@@ -192,7 +195,9 @@ def test_log_lines_that_fail_a_run():
         returnmap.check_log(clean, "loop t", returncode=1)
 
 
-# ---------------------------------------------------------------- counting and judging
+# ------------------------------------------------------------------------------
+# Counting and judging
+# ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("g, count", [
     ([1, -1], 1), ([1, -1, 1], 2), ([1, -1, 1, -1], 3), ([-2, -1, -0.5], 0),
@@ -264,7 +269,9 @@ def test_tolerances_follow_the_swing():
     assert hyst == pytest.approx(0.018) and jump == pytest.approx(0.036)
 
 
-# ---------------------------------------------------------------- sweep range and the loops file
+# ------------------------------------------------------------------------------
+# Sweep range and the loops file
+# ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("text, value", [
     (0, 0.0), (-0.25, -0.25), ("vdd", 1.2), ("-vdd/2", -0.6), ("5*vdd/4", 1.5), ("vdd+0.2", 1.4),
@@ -299,7 +306,9 @@ def test_loops_file_is_checked(tmp_path, change, message):
         returnmap.read_loops(path, 1.2)
 
 
-# ---------------------------------------------------------------- the split
+# ------------------------------------------------------------------------------
+# The split
+# ------------------------------------------------------------------------------
 
 SPLIT_CELLS = """\
 * two instances on node a, the node also named in a parameter and as a model

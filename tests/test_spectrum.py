@@ -1,4 +1,6 @@
-"""scripts/spectrum.py: SFDR of a 64-point coherent record, on synthetic records."""
+# ------------------------------------------------------------------------------
+# test_spectrum.py  scripts/spectrum.py on synthetic records
+# ------------------------------------------------------------------------------
 
 import math
 import re
@@ -10,6 +12,8 @@ import numpy as np
 import pytest
 
 SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "spectrum.py"
+sys.path.insert(0, str(SCRIPT.parent))
+import spectrum  # noqa: E402
 T0, PERIOD, COUNT = 2e-6, 125e-9, 64
 
 
@@ -139,3 +143,12 @@ def test_sample_interpolates_linearly():
     assert np.allclose(got, 2.25)
     with pytest.raises(spectrum.SpectrumError):
         spectrum.sample(time, value, first=40.0, period=1.0, count=64)   # ends at 103 s
+
+
+def test_power_of_a_known_tone():
+    count, tone, amplitude = 64, 5, 0.3
+    record = amplitude * np.cos(2 * np.pi * tone * np.arange(count) / count)
+    power = spectrum.power(record)
+    assert len(power) == count // 2 + 1
+    assert power[tone] == pytest.approx((amplitude * count / 2) ** 2, rel=1e-9)
+    assert power[tone * 2] < 1e-20 * power[tone]

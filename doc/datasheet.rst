@@ -1,0 +1,397 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst  furrow-slew gain-of-two stage, datasheet
+.. ----------------------------------------------------------------------------
+
+==========================================================
+furrow-slew: switched-capacitor gain-of-two stage, SG13G2
+==========================================================
+
+1 Description
+=============
+
+furrow-slew is a fully-differential switched-capacitor stage with a gain of two, on IHP SG13G2
+(sg13_lv devices, cap_cmim, rhigh) at 1.2 V: the sample-and-amplify front of a link-monitor
+converter. It samples a differential input on Cs and Cf (0.5 pF each side, bottom-plate sampling),
+and in the amplify phase flips Cf around its amplifier, which settles the output to 0.1 % of a
+1.2 V differential step within one amplify phase at 8 MS/s. The amplifier is the two-stage
+folded-cascode class-AB design of "Slew-rate enhancement and trojan state avoiding for
+fully-differential operational amplifier" (Chapters 2 to 4) with slew-rate enhancement by excess
+transient feedback in its loop-breaking form: a detector on the first-stage outputs switches
+dynamic tail and cascode sources through a DC-blocking capacitor Cb, so that the boost loop is open
+at DC and the amplifier has one operating state. A SystemVerilog sequencer, wake_seq, powers the
+stage down when en is low and wakes it to a correct output within 1 µs.
+
+Every block is hand-written transistors. The amplifier core (ota) is drawn from the kit's PCells
+and every figure below on the analog blocks simulates its extracted netlist (capacitance only);
+bias, tg, phdrv and the switched-capacitor network are schematics.
+
+2 Block diagram
+===============
+
+Figure 1 shows the blocks and their nets.
+
+.. code-block:: text
+
+    ph1 ph1e ph2 ──► phdrv ──► p1/p1b p1e/p1eb p2/p2b eq/eqb ─────────────┐  (TG gates)
+    clk en rst_n ──► wake_seq ──► bias_en amp_en hold ready               │
+                                                                          ▼
+    iref ─► bias ─► vbp vbpc vbn vbnc vbnc2 vcmi vo1ref ──►┌──────────── ota ─────────────┐
+    vinp ─►┌───── sc2x ──────┐  sump ─────────────────────►│ stage 1: PMOS pair folded    │
+    vinn ─►│ Cs = Cf = 0.5 pF│  sumn ─────────────────────►│ into NMOS sinks, 2 cascodes, │
+    vcm  ─►│ bottom-plate TGs│◄─ outp/outn ────────────────│ Cc to x; CMFB1 (cm1o→cm1i)   │─► outp
+           └─────────────────┘                              │ stage 2: class AB; CMFB2     │─► outn
+                                                            │ boost on vddb: det ─ Cb ─ vsw│
+                                                            │ ─ dynamic tail and cascode   │
+                                                            └──────────────────────────────┘
+
+3 Pins
+======
+
+Table 1 lists the pins of furrow_slew, the analog stage.
+
+.. list-table:: Table 1. Pins of furrow_slew
+   :header-rows: 1
+   :widths: 10 8 24 40
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vinp, vinn
+     - in
+     - vcm ± 0.15 V each (± 0.3 V differential)
+     - differential input, sampled when ph1e falls
+   * - outp, outn
+     - out
+     - vcm ± 0.3 V each (± 0.6 V differential)
+     - differential output, 2 (vinp − vinn), valid at the end of the amplify phase
+   * - vcm
+     - in
+     - vdd/2
+     - common mode of the input and the output
+   * - iref
+     - in
+     - 10 µA into the pin
+     - bias reference; pulled to vdd in power-down, so it carries no current
+   * - ph1, ph1e
+     - in
+     - 0 or vdd, CMOS
+     - sample phase; ph1e falls 1 ns before ph1 and sets the sampling instant
+   * - ph2
+     - in
+     - 0 or vdd, CMOS
+     - amplify phase, non-overlapping with ph1
+   * - bias_en
+     - in
+     - 0 or vdd
+     - bias on, from wake_seq
+   * - amp_en
+     - in
+     - 0 or vdd
+     - amplifier and switch drivers on, from wake_seq
+   * - hold
+     - in
+     - 0 or vdd
+     - holds the first stage equalised during the wake, from wake_seq
+   * - vdd
+     - supply
+     - 1.08 to 1.32 V
+     - analog supply and switch drivers
+   * - vddb
+     - supply
+     - equal to vdd
+     - supply of the boost's dynamic sources, its own pin so that its current can be measured
+   * - vss
+     - supply
+     - 0 V
+     - ground and substrate
+
+Table 2 lists the pins of wake_seq, the sequencer (rtl/wake_seq.sv, about 32 cells).
+
+.. list-table:: Table 2. Pins of wake_seq
+   :header-rows: 1
+   :widths: 10 8 24 40
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - clk
+     - in
+     - 0 or vdd, 8 MHz
+     - the sample clock; rises with the amplify phase
+   * - en
+     - in
+     - 0 or vdd, asynchronous
+     - wake on its rise (two-flop synchroniser); power-down at once on its fall
+   * - rst_n
+     - in
+     - 0 or vdd, asynchronous
+     - clears every flop
+   * - bias_en, amp_en, hold
+     - out
+     - 0 or vdd
+     - to furrow_slew
+   * - ready
+     - out
+     - 0 or vdd
+     - the output of this and every following amplify phase is correct
+
+4 Operating conditions
+======================
+
+Table 3 gives the conditions under which every figure of section 7 holds.
+
+.. list-table:: Table 3. Operating conditions
+   :header-rows: 1
+   :widths: 30 25 35
+
+   * - Quantity
+     - Range
+     - Note
+   * - Supply vdd, vddb
+     - 1.08 to 1.32 V
+     - corners slow and slow_cold at 1.08 V, fast at 1.32 V
+   * - Temperature
+     - −20 to 85 C
+     - slow at 85 C, slow_cold at −20 C
+   * - Process
+     - tt, ss, ff; passives typical or worst case
+     - corners typ, slow, slow_cold, fast
+   * - Sample rate
+     - 8 MS/s (125 ns)
+     - amplify phase 58.1 ns, 2 ns non-overlap, 200 ps edges
+   * - Reference current
+     - 10 µA
+     - from a compliance-limited PMOS mirror
+   * - Input source
+     - 200 Ω a side; vcm through 50 Ω
+     - as in every bench
+   * - Load
+     - next stage, 1 pF a side, bottom-plate sampled
+     - its early phase falls 1 ns before ph2
+
+5 Normal operation
+==================
+
+Table 4 gives the phases of one sample period as the benches drive them (times from the period's
+start).
+
+.. list-table:: Table 4. Phases of a period
+   :header-rows: 1
+   :widths: 14 20 50
+
+   * - Phase
+     - Time
+     - What happens
+   * - ph2
+     - 0.2 to 58.3 ns
+     - amplify: Cf flips to the output, Cs to vcm; the boost fires on a large step and ends by
+       itself within 20 ns
+   * - ph2l (next stage)
+     - falls at 57.4 ns
+     - the next stage takes the sample
+   * - ph1
+     - 60.5 to 122.8 ns
+     - sample: Cs and Cf track the input; eq equalises the first stage and restores vsw
+   * - ph1e
+     - falls at 121.8 ns
+     - the summing nodes open: the sample is taken
+
+6 Wake and power-down
+=====================
+
+Table 5 gives the wake against the rising edges of clk, counted from the first edge that sees en
+high (en set up before edge 1).
+
+.. list-table:: Table 5. Wake sequence
+   :header-rows: 1
+   :widths: 12 60
+
+   * - Edge
+     - Event
+   * - 1
+     - the synchroniser's first flop takes en
+   * - 2
+     - bias_en rises: the bias starts (sized to settle within one clock)
+   * - 3
+     - amp_en and hold rise: the amplifier and the switch drivers start, the first stage held
+       equalised
+   * - 5
+     - hold falls: the first amplify phase after it begins
+   * - end of cycle 6
+     - the first correct output (wake 682 to 807 ns from en, section 7)
+   * - 8
+     - ready rises
+
+en low clears every flop of wake_seq asynchronously, with the clock running or stopped: bias_en,
+amp_en, hold and ready fall at once, every switch opens, the amplifier's sources turn off and iref
+is pulled to vdd. The power-down current is then 0.61 µA at fast and 85 C (row pd_current).
+
+7 Results
+=========
+
+7.1 Every row
+-------------
+
+Table 6 gives every row of the specification and of the project, from the CI run of 2de6557
+(`signoff run signoff/furrow-slew.toml` in `.ci/run` on a clean clone). Typical is the row's worst
+figure at the typ corner (over its samples or start states), Worst is over every corner and sample
+that the row holds. The source says what was simulated: the analog rows use the extracted ota with
+bias, tg, phdrv and the switched-capacitor network as schematics (signoff's own table calls them
+"met on the schematic" for that reason), model_agreement compares the real-number model with those
+transistors, and the seq rows are the sequencer's logic and flow.
+
+.. include:: results_table.rst
+
+7.2 Rows not met
+----------------
+
+Four project rows and two stretch rows of the specification are missed, and stand in
+signoff/pending with their figures:
+
+- boost_ratio_p, 2.49 at slow, and boost_ratio_n, 2.35 at slow_cold, against 2.5: the boost's
+  speed-up over the plain slew on the extracted core (3.37 and 3.56 on the schematic). The wiring
+  of o1p and o1n costs it; four layout attempts are recorded in doc/notes/layout-wiring.md.
+- pm_diff_boost, 51.2° at fast, 53.0° at typ and 53.4° at slow, against 55°, and pm_diff_boost_hot,
+  40.1° at ff 1.32 V 85 C, against 55°: the differential loop's margin with the dynamic sources
+  forced on. With the boost firing only for a few ns of a large step, the stage still settles
+  within its row at every corner and under mismatch (settling ≤ 0.0142 %).
+- offset_sigma, 4.98 mV against 3 mV, and sfdr_corners, 58.5 dBc at slow_cold against 62 dBc: stretch
+  rows, which gate nothing.
+
+Four budgets of the architecture are missed with no row behind them: A0 (69 dB at typ, 62 at slow,
+against 74), the boost's turn-on against the plain slew, the detector threshold's stack under
+mismatch, and noise (section 7.4).
+
+7.3 Model
+---------
+
+Table 7 gives the model's parameters, taken at each corner by the model bench from its own
+transistor runs on the extracted ota (CI run of 2de6557). delta is the larger difference of the
+model's and the transistors' end-of-phase errors at −FS and +FS, in % of 1.2 V (row
+model_agreement, ≤ 0.05 %).
+
+.. list-table:: Table 7. Model parameters
+   :header-rows: 1
+   :widths: 12 10 16 18 12 12 10
+
+   * - Corner
+     - A0 (dB)
+     - fc, boosted (MHz)
+     - slew plain, boosted (V/µs)
+     - boost on (ns)
+     - offset (mV)
+     - delta (%)
+   * - typ
+     - 68.5
+     - 41.7, 98.6
+     - 52.6, 202
+     - 3.8
+     - −0.021
+     - 0.0049
+   * - slow
+     - 61.9
+     - 30.5, 73.3
+     - 43.7, 119
+     - 5.8
+     - −0.005
+     - 0.0156
+   * - slow_cold
+     - 65.3
+     - 37.8, 89.8
+     - 43.1, 111
+     - 5.0
+     - −0.046
+     - 0.0163
+   * - fast
+     - 73.0
+     - 55.9, 131
+     - 63.6, 266
+     - 2.8
+     - −0.024
+     - 0.0027
+
+The model has no static nonlinearity: it reads the static error low by up to 0.016 % at slow and
+slow_cold, where the transistors lose gain at the ends of the swing. Records too long for CI run on
+the model (doc/records.md).
+
+7.4 Noise, an estimate from .noise
+----------------------------------
+
+ngspice has no periodic noise analysis, so the noise of this clocked stage is an estimate: the
+.noise of the amplifier held in its amplify phase, integrated from 1 kHz to 10 GHz at the output and
+referred to the input by the gain of 2 (bench noise, `make noise`). Table 8 gives it against the
+kT/C noise of the sampling capacitors, sqrt(2kT/C) with C = 1 pF a side.
+
+.. list-table:: Table 8. Noise at the input, µV rms (estimate from .noise)
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - Corner
+     - amplifier
+     - kT/C
+     - total
+   * - typ
+     - 301.9
+     - 91.0
+     - 315.3
+
+The amplifier's noise is 3.3 times the kT/C that its budget allows; the fold's top sources and
+sinks give 63 % of it (doc/notes/noise.md). The kit's rhigh makes its thermal noise in .noise
+(0.9994 of kT/C into 1 pF). Figures from `signoff sim signoff/furrow-slew.toml noise --corner typ`
+on the working tree after 844bebf, the ota extracted.
+
+7.5 Sequencer
+-------------
+
+The sequencer's bench (83 checks around the model) and its reset test (38 checks) in Icarus give no
+failure and no unknown output; the stock OpenROAD flow places and routes it in 32 cells with no
+violation, with 9.18 ns of setup slack (the 10 ns bound on the asynchronous inputs, at slow) and
+0.107 ns of hold slack (fast), both with a 5 % derate (CI run of 2de6557).
+
+8 Main curves
+=============
+
+The curves come from the runs named under each; each PNG is drawn by a committed script
+(`make datasheet-plots`).
+
+.. figure:: boost_slew.png
+
+   Figure 2. Settling of a full-scale step, boosted and plain (vsw held at vddb), with the
+   detector and vsw.
+
+.. figure:: loop_gain.png
+
+   Figure 3. Loop gain and phase of the differential loop (boost off and forced on) and of both
+   common-mode loops.
+
+.. figure:: sfdr_spectrum.png
+
+   Figure 4. Spectrum of the 64-point coherent record.
+
+.. figure:: wake.png
+
+   Figure 5. Wake from the nine start states.
+
+.. figure:: return_map.png
+
+   Figure 6. Return map of each loop that the return-map bench breaks.
+
+9 Layout
+========
+
+The ota is drawn by layout/ota.py from the kit's PCells: 100.6 × 225.9 µm, 22721 µm² against a
+budget of 0.03 mm², DRC clean in the kit's KLayout decks (density and antenna rules not run), LVS
+matched (102 devices, 21 ports), 1275 fF of extracted wiring (`signoff run signoff/ota.toml`, CI
+run of 2de6557).
+
+.. figure:: ota_layout.png
+
+   Figure 7. The drawn ota.
+
+10 Release
+==========
+
+`signoff run signoff/furrow-slew.toml --release` holds the release bars, with nothing allowed
+open. RELEASE_RESULT

@@ -66,3 +66,14 @@ of .ci/run (18350 s of bench run time); the aim of 30 minutes stands unmet in si
 The CI run of 2de6557, which adds the model bench (673 s at four corners), the sequencer's benches
 and its flow (51 s) and two faults, took 2797 s (17084 s of bench run time for furrow-slew, 766 s for
 ota): wake 5968 s, settle 4040 s, sfdr 2444 s, transfer 1452 s, idle 1287 s.
+
+Attempt on the CI time (working tree after 844bebf): a short script (not kept)
+joined the extracted ota's parallel fingers (same model, gate, bulk, length and pair of drain and
+source) into one transistor of summed width, areas and perimeters with ng fingers, 190 into 90, for
+signoff's `extracted` key. The settle bench at typ ran in 135 s against 193 s, but its figures
+moved: settling 0.0071 % against 0.0089 %, boost_ratio_p 3.17 against 3.06, boost_ratio_n 4.03
+against 3.96, boost_off 13.07 against 13.24 ns. A check of the sink XMSn alone (8 fingers of
+10/1 um against one of 80/1 um, ng = 8, the same summed areas) gave the same drain current at DC and
+23 % less drain capacitance at 1 to 100 MHz in the kit's model: ng is not a plain sum of fingers
+there. A shortcut that moves rows, one of them pending, is not used; the merge stays out of the
+flow.

@@ -20,8 +20,9 @@ of the model's and the transistors' errors against 2·vin, in % of 1.2 V.
 
 ## 2 Agreement, run of the working tree before the first CI run of the model
 
-Table 2 gives `signoff sim signoff/furrow-slew.toml model --samples 0` on the working tree of this
-issue (the ota extracted from the drawing of a331c56), four corners.
+Table 2 gives `signoff sim signoff/furrow-slew.toml model --samples 0` on the working tree before
+2de6557 (the ota extracted from the drawing of a331c56), four corners; the CI run of 2de6557 gave
+the same figures.
 
 | Corner | delta_pct | error, transistors (read2 / read3) | error, model | settle ns, transistors / model |
 |---|---|---|---|---|
@@ -35,7 +36,25 @@ gain at the ends of the 0.6 V output swing, so the model reads low by up to 0.01
 slow_cold. The settling time (information, not a row) reads 2 to 5 ns long in the model: the
 transistors overshoot as the dynamic current decays, where the model's boost ends at a threshold.
 
-## 3 Failures and fixes
+## 3 Parameters at each corner
+
+Table 3 gives every parameter that the model bench printed at each corner in the CI run of 2de6557
+(build/signoff/furrow-slew/spec/model/CORNER/command.log); the model's defaults are the typ column.
+
+| Parameter | typ | slow | slow_cold | fast |
+|---|---|---|---|---|
+| a0_db | 68.518 | 61.948 | 65.265 | 72.992 |
+| fc_mhz | 41.697 | 30.467 | 37.840 | 55.856 |
+| fc_boost_mhz | 98.550 | 73.273 | 89.763 | 131.252 |
+| sr_plain_vus | 52.562 | 43.708 | 43.063 | 63.648 |
+| sr_boost_vus | 201.98 | 118.94 | 111.50 | 266.06 |
+| boost_on_ns | 3.8006 | 5.7858 | 5.0051 | 2.8140 |
+| e_th_mv | 17.843 | 152.03 | 336.42 | 72.301 |
+| dead_ns | 1.8124 | 2.6505 | 2.2061 | 1.2027 |
+| eq_ns | 25.791 | 41.035 | 49.974 | 18.515 |
+| vos_mv | −0.02130 | −0.00507 | −0.04585 | −0.02440 |
+
+## 4 Failures and fixes
 
 - The boost fired at the amplify edge in the first model run (settle 23.6 ns against 17.7 for the
   transistors). Cause: the phase-2 edge and the model's step loop fell in the same time step, so the
@@ -51,7 +70,7 @@ transistors overshoot as the dynamic current decays, where the model's boost end
   source stepping then finds the operating point, as in the loop bench under signoff. A failed
   source stepping still voids the run.
 
-## 4 The circuit fault that moves the model
+## 5 The circuit fault that moves the model
 
 tests/faults/cc_half.patch draws Cc at half its area. `signoff sim` of the loop bench at fast on the
 patched tree (layout drawn again): pm_diff 52.3 deg against 55 (row pm_diff fails). The model bench
