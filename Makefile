@@ -10,7 +10,7 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim check test signoff deps plots crossings layout rules model seqtb flow noise results-table
+.PHONY: all sim check test signoff deps plots crossings layout rules model seqtb flow noise results-table records
 all: rtl
 
 include rtl/rtl.mk
@@ -25,7 +25,7 @@ deps:
 	@command -v openroad >/dev/null && command -v yosys >/dev/null || { echo "openroad or yosys is missing"; exit 1; }
 	@[ -f "$(FLOW_HOME)/Makefile" ] || { echo "the OpenROAD flow scripts are missing (FLOW_HOME)"; exit 1; }
 
-sim: deps rtl
+sim: deps rtl layout
 	$(SIGNOFF) sim signoff/furrow-slew.toml transfer --corner typ
 	$(SIGNOFF) sim signoff/furrow-slew.toml settle --corner typ
 
@@ -54,11 +54,14 @@ seqtb: deps
 flow: deps
 	$(PYTHON) flow/run_flow.py --workdir build/flow
 
-# The core's layout, drawn by script from the kit's PCells; never committed
+# The core's layout, drawn by script from the kit's PCells; never committed.
+# The kit's PCell library writes its modules to fixed names in the temporary folder and removes
+# them, so two KLayout runs at once (two faults' builds) break each other: each gets its own.
 layout: build/gds/ota.gds
 build/gds/ota.gds: layout/ota.py cells/ota.spice
 	@mkdir -p build/gds
-	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -t -r layout/ota.py -rd netlist=cells/ota.spice -rd out=$@
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -t -r layout/ota.py \
+	    -rd netlist=cells/ota.spice -rd out=$@; status=$$?; rm -rf $$tmp; exit $$status
 
 # The project's own check of LU.b and wide-line spacing on the drawn core
 rules: layout
@@ -70,7 +73,8 @@ signoff: deps rtl layout
 check: test rules signoff
 
 doc/ota_layout.png: build/gds/ota.gds scripts/plot_layout.py
-	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -t -r scripts/plot_layout.py -rd gds=$< -rd png=$@
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -t -r scripts/plot_layout.py \
+	    -rd gds=$< -rd png=$@; status=$$?; rm -rf $$tmp; exit $$status
 
 # The datasheet's curves at typ, each from its own run; signoff sim exits 1 while a row is
 # missed, so each plot script checks its run itself
@@ -87,6 +91,13 @@ plots: deps rtl layout doc/ota_layout.png
 	$(PYTHON) scripts/plot_datasheet.py wake      $(PLOT_RUNS)/wake      --out doc/wake.png
 	-$(SIGNOFF) sim signoff/furrow-slew.toml returnmap --corner typ --samples 0 --out $(PLOT_RUNS)/returnmap
 	$(PYTHON) scripts/plot_datasheet.py returnmap $(PLOT_RUNS)/returnmap --out doc/return_map.png
+
+# Long records on the model, outside CI: about 10 minutes a corner on 2 cores
+RECORDS_CORNERS ?= typ slow slow_cold fast
+records: deps
+	@for c in $(RECORDS_CORNERS); do \
+	    $(PYTHON) scripts/records.py --corner $$c --workdir build/records/$$c --table build/records/$$c.md || exit 1; \
+	done
 
 crossings: deps rtl
 	$(PYTHON) scripts/crossings.py

@@ -1,50 +1,6 @@
-* wake: wake of the furrow-slew stage from enable to the first correct output, with the wake
-* sequencer (rtl/wake_seq.sv) co-simulated in Icarus (benches/wake_seq_cosim.inc; build its image
-* first with `make -f rtl/rtl.mk rtl`).
-*
-* Start states (deck parameter start, 0 to 8; signoff sets it from the row's `at`):
-*   start 0     from power-down: every internal node where the power-down pulls leave it.
-*   start 1..8  b = start - 1; bit 2 of b forces o1p, bit 1 o1n, bit 0 vsw (xst.xota.o1p, .o1n, .vsw):
-*               a 1 to vdd, a 0 to vss (start 1: all three at vss; start 8: all three at vdd).
-*               The forcing is done by kit switches driven by the bench (per node an sg13_lv NMOS to
-*               vss and an sg13_lv PMOS to vdd), held from t = 0 through power-down, bias_en, amp_en
-*               and hold, and released at trel, 2 ns after the phase-2 start at clock edge 5 (the
-*               edge at which hold falls): the first moment after hold falls at which eq is off
-*               (review R4; an .ic at t = 0 would be undone by the power-down pulls and by hold).
-*               The switches stay in the netlist, off, in every run (start 0 too): 9 to 10 fF on
-*               each o1 node and about 5 fF on vsw (their off capacitance, AC at typ), against the
-*               150 fF of Cb on vsw.
-* Timing: 8 MHz; clock edge k (k = 0, 1, ...) at E0 + k T, E0 = 10 ns, T = 125 ns. The stage's
-*   phases are env.inc's clkgen with t0 = E0: phase 2 from E_k + 0.2 ns to E_k + 58.3 ns, phase 1
-*   from E_k + 60.5 ns to E_k + 122.8 ns. The sequencer's clk rises with the phase-2 rise (0 to vdd,
-*   200 ps edges, through 500 Ohm). rst_n is low for the first 3 ns, then high (through 1 kOhm).
-*   en (through 1 kOhm, 200 ps edges) rises at ten: en_phase = 0, just after edge 0 (E0 + 1 ns);
-*   en_phase = 1, just before edge 1 (E1 - 1 ns) (review R7). In both cases the synchronizer takes en
-*   at edge 1, so bias_en rises at edge 2, amp_en and hold at edge 3, hold falls at edge 5 and ready
-*   rises at edge 8; only ten moves.
-*   Input: through 200 Ohm per side, vcm +- 0.15 V, +FS for the sample taken in the phase 1 of an
-*   even period, -FS for an odd one (it changes in the middle of each phase 2): every sample is a
-*   full-scale step (1.2 V differential at the output).
-*   Sample k (k = 1..8): taken at the end of the phase 1 of period k - 1, amplified in the phase 2
-*   of period k, held on the next stage's capacitors after ph2l falls (E_k + 57.4 ns), read at
-*   E_k + 58.2 ns, before ph2n falls: after ph2n both plates float, and the bottom-plate switch's
-*   own injection moves v(ldp)-v(topp) by up to 2.2 mV per side through the top plate's parasitic,
-*   a bench artifact (the held charge is fixed from ph2l's fall; the transfer bench's header has the
-*   numbers). Its target is 2 (vinp - vinn), read at the input pins at E_(k-1) + 121.5 ns (while
-*   ph1e is still closed, the input settled). Run: 1.075 us, max step 0.1 ns.
-* Start: in power-down the summing nodes, the outputs and the capacitor plates behind open switches
-*   float; ngspice's operating point (Newton, gmin and source stepping) fails on them at typ and its
-*   transient operating point sets the start state (the run's log says so).
-* The stage's vdd and vddb are their own sources; the bench's circuits (reference mirror, next stage,
-* the sequencer's output buffers) run from a separate bench supply vdde.
-* Prints:
-*   wake_ns   time from en's rise to the end of phase 2 (E_k + 58.4 ns) of the first sample k from
-*             which every sample to the end of the run (sample 8) is within 0.25 % of 1.2 V of its
-*             target. 9999 if the last sample is wrong, or if eq was not off at the release instant.
-*   o1p_rel, o1n_rel, vsw_rel   v(xst.xota.o1p), v(xst.xota.o1n), v(xst.xota.vsw) at trel, just
-*             before the forcing switches open (they show that the forcing held until release).
-*   eq_rel, hold_rel   the eq gate line and the hold pin at trel (both must be low).
-*   and one line per sample (held value, target, error) for the reader.
+*-------------------------------------------------------------------------------
+* wake.sp  wake from enable to the first correct output
+*-------------------------------------------------------------------------------
 .include benches/env.inc
 * 1 GOhm from every node to ground (.option rshunt, a bench setting): with the stage powered down
 * or in phase 1, capacitor plates behind open switches float and the operating point fails at

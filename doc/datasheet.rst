@@ -314,7 +314,11 @@ model_agreement, ≤ 0.05 %).
 
 The model has no static nonlinearity: it reads the static error low by up to 0.016 % at slow and
 slow_cold, where the transistors lose gain at the ends of the swing. Records too long for CI run on
-the model (doc/records.md).
+the model (doc/records.md, `make records` on the working tree after d299c28): a gain error of
+−0.087 % at typ and −0.188 % at slow over the full scale, an INL far below a 10-bit LSB, and a
+settling time to 0.1 % of a 1.2 V step of 19.9 ns boosted against 30.0 ns plain at typ (35.0
+against 41.3 ns at slow). Its 4096-point SFDR, 157.5 dBc at typ, shows only the settling residue:
+the transistors' SFDR is the sfdr bench's, 73.8 dBc at typ.
 
 7.4 Noise, an estimate from .noise
 ----------------------------------
@@ -353,30 +357,38 @@ violation, with 9.18 ns of setup slack (the 10 ns bound on the asynchronous inpu
 8 Main curves
 =============
 
-The curves come from the runs named under each; each PNG is drawn by a committed script
-(`make datasheet-plots`).
+Figures 2 to 6 come from `make plots` on a clean clone of commit d299c28: each bench's own run at
+typ with the ota extracted and the other blocks schematic, drawn by scripts/plot_boost.py and
+scripts/plot_datasheet.py (each plot's corner names its run).
 
 .. figure:: boost_slew.png
 
-   Figure 2. Settling of a full-scale step, boosted and plain (vsw held at vddb), with the
-   detector and vsw.
+   Figure 2. Settling of a full-scale step in the settle bench's fourth sample: the boosted run,
+   the plain run (vsw held at vddb) and the forced run (dynamic sources on throughout), with the
+   first stage's difference, the detector, vsw and the dynamic currents.
 
 .. figure:: loop_gain.png
 
-   Figure 3. Loop gain and phase of the differential loop (boost off and forced on) and of both
-   common-mode loops.
+   Figure 3. Loop gain and phase in the amplify phase (Tian's method): the differential loop with
+   the boost off (73.4° at 42 MHz) and forced on (53.0° at 99 MHz), the first-stage common-mode
+   loop (85.0° at 84 MHz) and the output-stage common-mode loop (62.4° at 9.3 MHz).
 
 .. figure:: sfdr_spectrum.png
 
-   Figure 4. Spectrum of the 64-point coherent record.
+   Figure 4. Spectrum of the 64-point coherent record held on the next stage at typ, tone in bin 31
+   (3.875 MHz at 8 MS/s, 0.6 V peak): the largest spur, the folded third harmonic in bin 29, lies
+   73.8 dB below the tone.
 
 .. figure:: wake.png
 
-   Figure 5. Wake from the nine start states.
+   Figure 5. Output difference from en's rise for the nine start states (power-down, and o1p, o1n
+   and vsw forced to each combination of rails until hold falls), with the sequencer's outputs:
+   every start gives correct samples from the fifth, 682.4 ns after en.
 
 .. figure:: return_map.png
 
-   Figure 6. Return map of each loop that the return-map bench breaks.
+   Figure 6. Return maps f(x) against the diagonal of the four loops that the return-map bench
+   breaks (o1 common and differential mode, cm1, cm2), swept up and down: each crosses once.
 
 9 Layout
 ========
@@ -394,4 +406,8 @@ run of 2de6557).
 ==========
 
 `signoff run signoff/furrow-slew.toml --release` holds the release bars, with nothing allowed
-open. RELEASE_RESULT
+open. on the working tree after d299c28 it ended SIGNOFF FAIL. Its spec check failed on the four rows
+that signoff/pending holds (boost_ratio_p, boost_ratio_n, pm_diff_boost and pm_diff_boost_hot;
+every other row passed), and one fault's build failed on a clash of two KLayout runs that the
+Makefile has since mended (doc/notes/layout-script.md); these rows are what stands between the
+project and a release.

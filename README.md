@@ -1,28 +1,17 @@
 # furrow-slew
 
-A fully-differential switched-capacitor gain-of-two stage on IHP SG13G2 (sg13_lv devices, cap_cmim)
-at 1.2 V (1.08 to 1.32 V, −20 to 85 C): the sample-and-amplify front of a link-monitor converter.
-It settles to 0.1 % of a 1.2 V differential step inside one amplify phase at 8 MS/s, powers down in
-every idle and wakes through its sequencer to a correct output within 1 µs. Its amplifier is the
-two-stage folded-cascode class-AB design of "Slew-rate enhancement and trojan state avoiding for
-fully-differential operational amplifier" (Chapters 2 to 4), with slew-rate enhancement by excess
-transient feedback in its loop-breaking form: a DC-blocking capacitor Cb between the slewing
-detector and the dynamic sources' switch node vsw, so that the boost loop is open at DC.
+A fully-differential switched-capacitor gain-of-two stage on IHP SG13G2 (sg13_lv devices, cap_cmim,
+rhigh) at 1.2 V (1.08 to 1.32 V, −20 to 85 C): the sample-and-amplify front of a link-monitor
+converter. It settles to 0.1 % of a 1.2 V differential step inside one amplify phase at 8 MS/s,
+powers down whenever en is low and wakes through its sequencer to a correct output within 1 µs. Its
+amplifier is the two-stage folded-cascode class-AB design of "Slew-rate enhancement and trojan state
+avoiding for fully-differential operational amplifier" (Chapters 2 to 4), with slew-rate
+enhancement by excess transient feedback in its loop-breaking form: a DC-blocking capacitor Cb
+between the slewing detector and the dynamic sources' switch node vsw keeps the boost loop open at
+DC. Every block is hand-written transistors; the amplifier core is drawn by script from the kit's
+PCells and every analog figure simulates its extracted netlist. The datasheet is doc/datasheet.rst.
 
-Every block is hand-written transistors. The amplifier core (ota) is drawn by one short KLayout
-script from the kit's PCells, DRC and LVS clean, and every bench simulates its extracted netlist;
-the other blocks are simulated as schematics. The first stage runs in the thesis's regime: a 40 µA
-tail gives a plain slew of about 21 to 33 V/µs per output, and the boost, a weak-inversion detector
-on the first-stage outputs with a built-in threshold, carries a full-scale step at 2.3 to 4 times
-that on the extracted core. The boost ratio at slow and slow_cold and the boosted loop margin
-(typ, slow, fast, and fast at 85 C) stand in signoff/pending with their figures; every row under
-fixed-seed mismatch is met. A real-number SystemVerilog model (model/) takes its parameters from
-transistor runs at each corner and meets the transistors' end-of-phase error within the
-specification's 0.05 % at every corner; the sequencer passes its own self-checking bench around the
-model and a reset test in Icarus, and goes through the kit's stock OpenROAD flow. The datasheet and
-the noise estimate come next (signoff/pending lists all that is open).
-
-## Block diagram
+## 1 Block diagram
 
 ```
  ph1 ph1e ph2 ──► phdrv ──► p1/p1b p1e/p1eb p2/p2b eq/eqb ─────────────┐  (TG gates)
@@ -43,19 +32,21 @@ and the top `furrow_slew` (ports: vinp vinn outp outn vcm iref ph1 ph1e ph2 bias
 vdd vddb vss), as the architecture gives them; no port changed. The ota's probe nets are o1p o1n
 vsw xp xn det.
 
-## Results
+## 2 Results
 
-The ota is its extracted layout in every figure below (signoff/furrow-slew.toml gives it its layout
-key; capacitance extracted, no wire resistance); bias, tg, phdrv, the switched-capacitor network
-and the sequencer are schematic, which is why signoff's table calls the rows "met on the schematic".
-The figures come from the `signoff run signoff/furrow-slew.toml` that `.ci/run` made on a clean
-clone of commit 2de6557 (corners typ, slow, slow_cold and fast; fixed-seed mismatch where a row
-says so); its table is build/signoff/furrow-slew/spec/table.md. Every row that the CI run of a331c56
-held gave the same figures and places here. "Worst" is over the corners and samples the row holds,
-and "Range" spans them. The model row compares the model with the transistors (the ota extracted);
-the seq_* rows are the sequencer's logic and flow, which no analog corner bears on. The schematic's
-figures before the layout are in the history of this file (commit 7a02da5); the crossings of the
-specification's ranges, run on the schematic, are in doc/notes/crossings.md.
+Table 1 gives every row of the specification and of the project. The ota is its extracted layout in
+every analog figure (signoff/furrow-slew.toml gives it its layout key; capacitance extracted, no wire
+resistance); bias, tg, phdrv, the switched-capacitor network and the sequencer are schematic, which
+is why signoff's table calls the rows "met on the schematic". The figures come from the `signoff
+run signoff/furrow-slew.toml` that `.ci/run` made on a clean clone of commit 2de6557 (corners typ,
+slow, slow_cold and fast; fixed-seed mismatch where a row says so); its table is
+build/signoff/furrow-slew/spec/table.md. "Worst" is over the corners and samples the row holds, and
+"Range" spans them. The model row compares the model with the transistors; the seq_* rows are the
+sequencer's logic and flow, which no analog corner bears on. Rows marked pending stand in
+signoff/pending with their figures, as do four budgets of the architecture with no row (A0, the
+boost's turn-on, the detector threshold's stack and noise).
+
+Table 1. Rows of the specification and the project, CI run of 2de6557.
 
 | Row (limit) | Bench | Range | Worst (where) | Status |
 |---|---|---|---|---|
@@ -106,16 +97,42 @@ Other figures from the same run (typ unless named): settle boost on 3.8 ns into 
 corners; 0.5 mV on the schematic), settling error 0.0089 % (0.0032 % on the schematic). The
 extracted wiring of the main nets (pex of signoff/ota.toml on the drawing of a331c56): o1p 91 fF, o1n 108 fF, o1cs 46 fF,
 xp 21 fF, xn 29 fF, det 16 fF, vsw 38 fF; what it cost and how it was kept down is in
-doc/notes/layout-wiring.md. The boost's waveforms at typ (schematic, CI run of 7a02da5) are in
-doc/boost_slew.png. CI time: 2797 s (47 minutes) on 8 cores for the whole of .ci/run on a clean
+doc/notes/layout-wiring.md. The datasheet's curves (doc/*.png) come from `make plots` on a clean
+clone of d299c28, each bench at typ with the ota extracted. CI time: 2797 s (47 minutes) on 8 cores for the whole of .ci/run on a clean
 clone of 2de6557, 17850 s of bench run time, both configurations (signoff/pending: ci_time); that
 run ended SIGNOFF OPEN for furrow-slew, with its three planted faults caught, and SIGNOFF PASS for
 ota.
 
-Noise: not estimated yet (ngspice's .noise of the amplifier core is on the pending list; the noise
-of this clocked circuit will be an estimate from .noise, said so).
+## 3 Sign-off and set-up
 
-## Model and sequencer
+The project needs **signoff**, the machine's sign-off command (`signoff help`): it runs every bench
+at the typical, slow, slow_cold and fast corners, holds each figure to the locked limits
+(signoff/furrow-slew.limits.toml, an equal copy of the locked file), draws and checks the ota
+(signoff/ota.toml) and plants the faults listed in both configurations. Its last line is the
+verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is
+in signoff/pending. `signoff run signoff/furrow-slew.toml --release` holds the release bars with
+nothing allowed open: on the working tree after d299c28 it ended SIGNOFF FAIL. Its spec check failed on the four rows
+that signoff/pending holds (boost_ratio_p, boost_ratio_n, pm_diff_boost and pm_diff_boost_hot;
+every other row passed), and one fault's build failed on a clash of two KLayout runs that the
+Makefile has since mended (doc/notes/layout-script.md); these rows are what stands between the
+project and a release.
+
+Two commands do all set-up on a fresh machine of this kind (IHP SG13G2 kit in $PDK_ROOT, ngspice 45,
+Icarus Verilog 13, OpenROAD and its flow scripts, Python 3 with pip):
+
+    make sim      # builds the sequencer image and the drawn core, runs the typical transfer and settle benches
+    make check    # the project's tests (pytest), `make rules`, then `signoff run` on every configuration
+
+`.ci/run` installs make and patch from Debian and numpy, pytest, matplotlib and klayout from PyPI,
+checks that the machine's ngspice, Icarus, signoff, KLayout, Magic, Netgen, OpenROAD, Yosys, the
+OpenROAD flow scripts and the kit are there, calls `make check`, and prints the time of each bench
+run. `make model`, `make seqtb`, `make flow` and `make noise` run one part as CI runs it. Outside CI: `make plots` redraws the
+datasheet's curves from runs at typ, `make records` runs the long records on the model
+(doc/records.md), `make results-table` writes the datasheet's results table from the last
+`make signoff`, and `make crossings` runs each block's shortest bench at the six corner crossings
+(build/crossings/table.md, about 20 minutes on 8 cores).
+
+## 4 Model and sequencer
 
 model/furrow_slew.sv is a real-number SystemVerilog model of the stage, written as its equations:
 the sample taken when ph1e falls, a static gain GAIN/(1 + 1/(A0·BETA)) with the input-referred
@@ -159,7 +176,18 @@ half its area, schematic and layout) fails pm_diff at 52.3° at fast; on the pat
 CI, the model bench at typ printed fc_mhz 69.2 MHz against 41.7 (doc/notes/model.md, section 4).
 tests/faults/hold_released_early.patch (hold released at edge 4) fails seq_bench with 9 failures.
 
-## Layout
+## 5 Noise, an estimate from .noise
+
+ngspice has no periodic noise analysis, so the noise of this clocked stage is an estimate: the
+.noise of the amplifier held in its amplify phase (bench noise, `make noise`), integrated from
+1 kHz to 10 GHz at the output and referred to the input by the gain of 2. At typ on the extracted
+ota it is 301.9 µV rms against 91.0 µV of kT/C (sqrt(2kT/C), C = 1 pF a side), 315.3 µV in all
+(`signoff sim signoff/furrow-slew.toml noise --corner typ` on the working tree after 844bebf): 3.3
+times the budget that allows the amplifier no more than kT/C, which stands in signoff/pending
+(budget_noise). The fold's top sources and sinks give 63 % of it (doc/notes/noise.md). The kit's
+rhigh makes its thermal noise in .noise (0.9994 of kT/C into 1 pF).
+
+## 6 Layout
 
 layout/ota.py draws the ota (both stages, CMFB1, CMFB2, the boost with its detector, Cb and the
 dynamic sources, the eq switches) from the kit's PCells sg13_lv_nmos, sg13_lv_pmos, cap_cmim and
@@ -179,52 +207,29 @@ and the parasitic extraction (capacitance only) on it and the settling row on th
 at the four corners; layout/rules.py is the project's own check of LU.b and the wide-line spacing
 (`make rules`, in CI).
 
-## Set-up and use
-
-Two commands do all set-up on a fresh machine of this kind (IHP SG13G2 kit in $PDK_ROOT, ngspice 45,
-Icarus Verilog 13, Python 3 with pip):
-
-    make sim      # builds the sequencer image, runs the typical transfer and settle benches, prints their figures
-    make check    # the project's tests (pytest), then `signoff run` on every configuration in signoff/
-
-`make model`, `make seqtb` and `make flow` run the model's bench at typ, the sequencer's benches and
-its flow alone, as CI runs them. Two more targets stay outside CI: `make plots` redraws
-doc/boost_slew.png from a settle run at typ,
-and `make crossings` runs each block's shortest bench at the six corner crossings and writes
-build/crossings/table.md (about 20 minutes on 8 cores).
-
-`.ci/run` installs what the project uses (make and patch from Debian, numpy, pytest, matplotlib and
-klayout from PyPI), checks that the machine's ngspice, Icarus, signoff, KLayout, Magic, Netgen,
-OpenROAD, Yosys, the OpenROAD flow scripts and the kit are there, calls `make check` (tests, `make rules`, then `signoff run` on each configuration),
-and prints the time of each bench run.
-
-The project needs **signoff**, the machine's sign-off command (`signoff help`): it runs every bench
-at the typical, slow, slow_cold and fast corners, holds each figure to the locked limits
-(signoff/furrow-slew.limits.toml, an equal copy of the locked file) and plants the faults listed in
-signoff/furrow-slew.toml and signoff/ota.toml. Its last line is the verdict, and only **SIGNOFF PASS** is signed off;
-SIGNOFF OPEN means that everything that failed is in signoff/pending.
-
-## Repository
+## 7 Repository
 
 - cells/ — SPICE subcircuits, a reason beside each size
 - layout/ — ota.py (the core's layout script), rules.py (the project's LU.b and wide-spacing check)
-- benches/ — ngspice decks (env.inc: clocks, next-stage load, reference source; sequence.inc: the
-  settle sequence's phases and input; returnmap_*.sp and returnmap.toml: the loops of the
-  return-map tool; wake_seq_cosim.inc: the co-simulated sequencer); seqtb.sv and reset_tb.sv, the
-  sequencer's benches in Icarus
+- benches/ — ngspice decks (env.inc: clocks, next-stage load, reference source; amplify.inc: the
+  stage held in its amplify phase, for loop and noise; sequence.inc: the settle sequence;
+  returnmap_*.sp and returnmap.toml: the loops of the return-map tool; wake_seq_cosim.inc: the
+  co-simulated sequencer); seqtb.sv and reset_tb.sv, the sequencer's benches in Icarus
 - rtl/ — wake_seq.sv and rtl.mk (its Icarus image for ngspice's d_cosim)
-- model/ — furrow_slew.sv (the real-number model), settle_tb.sv (the model on the settle
-  sequence), step.sp (the transistor runs behind its parameters)
+- model/ — furrow_slew.sv (the real-number model), stage_instance.svh (the model in a testbench),
+  settle_tb.sv (the settle sequence), records_tb.sv (the long records), step.sp (the transistor
+  runs behind the model's parameters)
 - flow/ — the stock OpenROAD flow's configuration for wake_seq, its constraints, hooks and
   run_flow.py (runs it and reads its reports)
 - scripts/ — returnmap.py (return-map tool), spectrum.py (SFDR of a coherent record),
-  model_bench.py (the model's bench), seqtb.py (runs the sequencer's benches),
-  bench_times.py (CI's bench times), plot_boost.py (the boost's waveforms), plot_layout.py (the
-  layout's picture), crossings.py (the crossings run)
+  model_bench.py (the model's bench), seqtb.py (the sequencer's benches), records.py (the long
+  records), results_table.py (the datasheet's results table), plot_boost.py and plot_datasheet.py
+  (the datasheet's curves), plot_layout.py (the layout's picture), bench_times.py (CI's bench
+  times), crossings.py (the crossings run)
 - crossings/ — the configuration of the corner crossings, run by `make crossings` outside CI
 - signoff/ — the configurations (furrow-slew.toml for the stage, ota.toml for the drawn core), the
   locked limits' copies, pending
 - tests/ — pytest tests; cases/ (inputs the project writes), faults/ (planted test bugs)
-- doc/ — design_review.rst (review table), porting.md (porting note), notes/ (design failures),
-  boost_slew.png (the boost's waveforms at typ, made by `make plots`), ota_layout.png (the drawn
-  core, made by scripts/plot_layout.py)
+- doc/ — datasheet.rst and results_table.rst (generated), records.md (long records on the model),
+  design_review.rst (review table), porting.md (porting note), notes/ (design failures and
+  figures), the curves' PNGs

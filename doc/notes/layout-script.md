@@ -17,3 +17,14 @@ GDS, and fixed in layout/ota.py.
    shorted. Fix: the two terminals' lanes leave on either side of their strip.
 5. The Metal1 of an rhigh end is 0.26 um high (V1.c1): vias are placed at the PCell's contact
    centres, with a pad of their own.
+
+## Two drawings at once break each other
+- Seen: in a `signoff run signoff/furrow-slew.toml --release` on the working tree after d299c28, the
+  fault cc_half's build (`make layout` in its copy) failed with FileNotFoundError in the kit's
+  sg13g2_pycell_lib/__init__.py, line 244, while the fault boost_loop_unbroken drew its own copy
+  at the same time; in the CI run of 2de6557 the two builds had not met.
+- Cause: the kit's PCell library writes each preprocessed PCell module to the temporary folder under
+  a fixed name ({module}_pre.py), loads it and removes it, so a second KLayout started at the same
+  time finds its file removed.
+- Fix: the Makefile gives each KLayout run its own temporary folder (TMPDIR from mktemp -d). Three
+  `make layout` at once in three copies then all drew the core.
