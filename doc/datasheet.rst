@@ -235,7 +235,8 @@ is pulled to vdd. The power-down current is then 0.61 µA at fast and 85 C (row 
 -------------
 
 Table 6 gives every row of the specification and of the project, from the CI run of 2de6557
-(`signoff run signoff/furrow-slew.toml` in `.ci/run` on a clean clone). Typical is the row's worst
+(`signoff run signoff/furrow-slew.toml` in `.ci/run` on a clean clone); the CI run of 7d107c6 gave
+every figure the same. Typical is the row's worst
 figure at the typ corner (over its samples or start states), Worst is over every corner and sample
 that the row holds. The source says what was simulated: the analog rows use the extracted ota with
 bias, tg, phdrv and the switched-capacitor network as schematics (signoff's own table calls them
@@ -260,7 +261,7 @@ signoff/pending with their figures:
 - offset_sigma, 4.98 mV against 3 mV, and sfdr_corners, 58.5 dBc at slow_cold against 62 dBc: stretch
   rows, which gate nothing.
 
-Four budgets of the architecture are missed with no row behind them: A0 (69 dB at typ, 62 at slow,
+Four budgets of the architecture are missed with no row behind them: A0 (68.5 dB at typ, 61.9 at slow,
 against 74), the boost's turn-on against the plain slew, the detector threshold's stack under
 mismatch, and noise (section 7.4).
 
@@ -340,11 +341,24 @@ kT/C noise of the sampling capacitors, sqrt(2kT/C) with C = 1 pF a side.
      - 301.9
      - 91.0
      - 315.3
+   * - slow
+     - 324.4
+     - 99.4
+     - 339.3
+   * - slow_cold
+     - 267.2
+     - 83.6
+     - 280.0
+   * - fast
+     - 286.5
+     - 83.6
+     - 298.4
 
-The amplifier's noise is 3.3 times the kT/C that its budget allows; the fold's top sources and
-sinks give 63 % of it (doc/notes/noise.md). The kit's rhigh makes its thermal noise in .noise
-(0.9994 of kT/C into 1 pF). Figures from `signoff sim signoff/furrow-slew.toml noise --corner typ`
-on the working tree after 844bebf, the ota extracted.
+The amplifier's noise is 3.2 to 3.4 times the kT/C that its budget allows; the fold's top sources
+and sinks give 63 % of it at typ (doc/notes/noise.md). The kit's rhigh makes its thermal noise in
+.noise (0.9994 of kT/C into 1 pF at every corner). Figures from `signoff sim
+signoff/furrow-slew.toml noise --samples 0` on a clean clone of 7d107c6, the ota extracted; CI does
+not run this bench, since no row holds noise.
 
 7.5 Sequencer
 -------------
@@ -406,8 +420,9 @@ run of 2de6557).
 ==========
 
 `signoff run signoff/furrow-slew.toml --release` holds the release bars, with nothing allowed
-open. on the working tree after d299c28 it ended SIGNOFF FAIL. Its spec check failed on the four rows
-that signoff/pending holds (boost_ratio_p, boost_ratio_n, pm_diff_boost and pm_diff_boost_hot;
+open. On the working tree after 844bebf it ended SIGNOFF FAIL. Its spec check failed on the four
+rows that signoff/pending holds (boost_ratio_p, boost_ratio_n, pm_diff_boost and pm_diff_boost_hot;
 every other row passed), and one fault's build failed on a clash of two KLayout runs that the
 Makefile has since mended (doc/notes/layout-script.md); these rows are what stands between the
-project and a release.
+project and a release. `signoff run signoff/ota.toml --release` on the same tree ended SIGNOFF
+PASS.

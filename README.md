@@ -98,24 +98,26 @@ corners; 0.5 mV on the schematic), settling error 0.0089 % (0.0032 % on the sche
 extracted wiring of the main nets (pex of signoff/ota.toml on the drawing of a331c56): o1p 91 fF, o1n 108 fF, o1cs 46 fF,
 xp 21 fF, xn 29 fF, det 16 fF, vsw 38 fF; what it cost and how it was kept down is in
 doc/notes/layout-wiring.md. The datasheet's curves (doc/*.png) come from `make plots` on a clean
-clone of d299c28, each bench at typ with the ota extracted. CI time: 2797 s (47 minutes) on 8 cores for the whole of .ci/run on a clean
-clone of 2de6557, 17850 s of bench run time, both configurations (signoff/pending: ci_time); that
-run ended SIGNOFF OPEN for furrow-slew, with its three planted faults caught, and SIGNOFF PASS for
-ota.
+clone of d299c28, each bench at typ with the ota extracted. CI time: 2596 s (43 minutes) on 8 cores
+for the whole of .ci/run on a clean clone of 7d107c6, 16465 s of bench run time, both
+configurations (signoff/pending: ci_time); that run ended SIGNOFF OPEN for furrow-slew, with its
+three planted faults caught, and SIGNOFF PASS for ota, and gave every row of Table 1 the same
+figures as the run of 2de6557.
 
 ## 3 Sign-off and set-up
 
 The project needs **signoff**, the machine's sign-off command (`signoff help`): it runs every bench
 at the typical, slow, slow_cold and fast corners, holds each figure to the locked limits
-(signoff/furrow-slew.limits.toml, an equal copy of the locked file), draws and checks the ota
+(signoff/furrow-slew.limits.toml, an equal copy of the locked file), checks the drawn ota
 (signoff/ota.toml) and plants the faults listed in both configurations. Its last line is the
 verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is
 in signoff/pending. `signoff run signoff/furrow-slew.toml --release` holds the release bars with
-nothing allowed open: on the working tree after d299c28 it ended SIGNOFF FAIL. Its spec check failed on the four rows
-that signoff/pending holds (boost_ratio_p, boost_ratio_n, pm_diff_boost and pm_diff_boost_hot;
+nothing allowed open: on the working tree after 844bebf it ended SIGNOFF FAIL. Its spec check
+failed on the four rows that signoff/pending holds (boost_ratio_p, boost_ratio_n, pm_diff_boost and pm_diff_boost_hot;
 every other row passed), and one fault's build failed on a clash of two KLayout runs that the
 Makefile has since mended (doc/notes/layout-script.md); these rows are what stands between the
-project and a release.
+project and a release. `signoff run signoff/ota.toml --release` on the same tree ended SIGNOFF
+PASS.
 
 Two commands do all set-up on a fresh machine of this kind (IHP SG13G2 kit in $PDK_ROOT, ngspice 45,
 Icarus Verilog 13, OpenROAD and its flow scripts, Python 3 with pip):
@@ -181,9 +183,10 @@ tests/faults/hold_released_early.patch (hold released at edge 4) fails seq_bench
 ngspice has no periodic noise analysis, so the noise of this clocked stage is an estimate: the
 .noise of the amplifier held in its amplify phase (bench noise, `make noise`), integrated from
 1 kHz to 10 GHz at the output and referred to the input by the gain of 2. At typ on the extracted
-ota it is 301.9 µV rms against 91.0 µV of kT/C (sqrt(2kT/C), C = 1 pF a side), 315.3 µV in all
-(`signoff sim signoff/furrow-slew.toml noise --corner typ` on the working tree after 844bebf): 3.3
-times the budget that allows the amplifier no more than kT/C, which stands in signoff/pending
+ota it is 301.9 µV rms against 91.0 µV of kT/C (sqrt(2kT/C), C = 1 pF a side), 315.3 µV in all;
+267 to 324 µV over the four corners (`signoff sim signoff/furrow-slew.toml noise --samples 0` on a
+clean clone of 7d107c6; CI does not run the bench, since no row holds noise): 3.2 to 3.4 times the
+budget that allows the amplifier no more than kT/C, which stands in signoff/pending
 (budget_noise). The fold's top sources and sinks give 63 % of it (doc/notes/noise.md). The kit's
 rhigh makes its thermal noise in .noise (0.9994 of kT/C into 1 pF).
 

@@ -1,6 +1,6 @@
 # Notes: the co-simulating benches (transfer, wake)
 
-## A held sample read after the load's bottom-plate switch opened: +0.2 % of error from the bench
+## 1 A held sample read after the load's bottom-plate switch opened: +0.2 % of error from the bench
 - Seen: the first transfer and wake runs at typ read the held sample on the next stage's capacitors
   at E + 62 ns, in phase 1. Every full-scale sample came out 2.5 mV too large (held 0.60249 V
   against 0.6 V; error 0.21 % of 1.2 V, 0.16 % at half scale), while outp − outn at the end of

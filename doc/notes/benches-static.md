@@ -1,6 +1,6 @@
 # Notes: the idle, pd, offset and sfdr benches
 
-## The operating point failed on the next stage's floating plates
+## 1 The operating point failed on the next stage's floating plates
 - Seen: the first idle deck (stage, next-stage load, clocks starting in phase 1) logged "Dynamic
   gmin stepping failed", "True gmin stepping failed" and "source stepping failed", then fell back
   to the transient operating point. The same deck without the load converged by dynamic gmin
@@ -18,7 +18,7 @@
   idle figure was the same with and without them (9.188 % and 9.187 % on one copy of the cells), so
   that run had reached the intended state through the fallback too.
 
-## The sfdr record read after the load's input switch opened
+## 2 The sfdr record read after the load's input switch opened
 - Seen: the first sfdr deck read the held sample 12.5 ns after ph2l fell, after ph2 had fallen
   too, and gave 62.1 dBc at typ (third harmonic, bin 29). On the same run, outp - outn at the end of
   the amplify phase and the capacitor voltage read between the fall of ph2l and the fall of ph2

@@ -1,5 +1,7 @@
 # Faults of the layout script met while drawing
 
+## 1 Faults in the drawing
+
 Each was found by `signoff run signoff/ota.toml --only drc,lvs` or by a connectivity check of the
 GDS, and fixed in layout/ota.py.
 
@@ -18,8 +20,8 @@ GDS, and fixed in layout/ota.py.
 5. The Metal1 of an rhigh end is 0.26 um high (V1.c1): vias are placed at the PCell's contact
    centres, with a pad of their own.
 
-## Two drawings at once break each other
-- Seen: in a `signoff run signoff/furrow-slew.toml --release` on the working tree after d299c28, the
+## 2 Two drawings at once break each other
+- Seen: in a `signoff run signoff/furrow-slew.toml --release` on the working tree after 844bebf, the
   fault cc_half's build (`make layout` in its copy) failed with FileNotFoundError in the kit's
   sg13g2_pycell_lib/__init__.py, line 244, while the fault boost_loop_unbroken drew its own copy
   at the same time; in the CI run of 2de6557 the two builds had not met.

@@ -65,7 +65,8 @@ samples or corners were cut to win the time back. The CI run of a54121b took 283
 of .ci/run (18350 s of bench run time); the aim of 30 minutes stands unmet in signoff/pending.
 The CI run of 2de6557, which adds the model bench (673 s at four corners), the sequencer's benches
 and its flow (51 s) and two faults, took 2797 s (17084 s of bench run time for furrow-slew, 766 s for
-ota): wake 5968 s, settle 4040 s, sfdr 2444 s, transfer 1452 s, idle 1287 s.
+ota): wake 5968 s, settle 4040 s, sfdr 2444 s, transfer 1452 s, idle 1287 s. The CI run of
+7d107c6 took 2596 s (15759 s of bench run time for furrow-slew, 706 s for ota).
 
 Attempt on the CI time (working tree after 844bebf): a short script (not kept)
 joined the extracted ota's parallel fingers (same model, gate, bulk, length and pair of drain and

@@ -18,7 +18,9 @@ typ, so the poly resistors make their thermal noise.
 vn_in_uv 301.9 uV rms on the extracted ota (303.0 with the ota's schematic, `--schematic`),
 against 91.0 uV of kT/C: 3.3 times the architecture's noise budget, which wants the ota at no more
 than kT/C. Total with kT/C: 315 uV rms at the input. No row of the specification holds noise, so
-the budget stands in signoff/pending (budget_noise).
+the budget stands in signoff/pending (budget_noise). Over the four corners, `signoff sim
+signoff/furrow-slew.toml noise --samples 0` on a clean clone of 7d107c6 gave 301.9 (typ), 324.4
+(slow), 267.2 (slow_cold) and 286.5 uV (fast), 3.2 to 3.4 times kT/C at each corner's temperature.
 
 Table 1 gives the bands of the output noise on the extracted core at typ (uV rms in each band):
 

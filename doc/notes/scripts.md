@@ -1,6 +1,6 @@
 # Notes: the measurement scripts (returnmap.py, spectrum.py)
 
-## A steep continuous return read as a jump
+## 1 A steep continuous return read as a jump
 - Seen: the first jump criterion of scripts/returnmap.py re-swept every interval of the return
   where f stepped by at least J = max(20 mV, 2% of the swing), 4 levels deep with 32 sub-intervals
   each, and called any sub-interval still stepping by J at the last level a jump. The three-inverter
@@ -14,7 +14,7 @@
   pass (checked on synthetic tanh returns: 1e8 passes, 3e8 is called a jump), and the test
   test_steep_continuous_return_is_no_jump runs the ring on ngspice.
 
-## A discontinuity placed on a grid point shows as hysteresis
+## 2 A discontinuity placed on a grid point shows as hysteresis
 - Seen: a test return with a step at exactly x = 0.6 V, on the sweep grid, failed on hysteresis
   and "another state" rather than on a jump.
 - Cause: ngspice's DC sweep adds the step to x point by point. A plain sweep of 0..1.2 V in 10 mV
@@ -24,7 +24,7 @@
 - Fix (test only): the jump case puts its step off the grid, at 0.6137 V, so that it exercises the
   jump criterion alone.
 
-## Another state was an error, so the planted fault could not be caught
+## 3 Another state was an error, so the planted fault could not be caught
 - Seen: in the first CI run, the copy with Cb shorted gave the cm1 loop hysteresis at slow (19.7 mV
   at x = 0.511 V; a fresh re-sweep landed on the other branch). The tool exited 1 on it, signoff took
   that as a bench that could not run, and its faults check counted it as no catch.

@@ -4,7 +4,7 @@ The source files open with a banner alone, in the house style. The explanations 
 before (descriptions of ports, timing, runs and criteria) are kept here, as they stood, one section
 per file; the short comments left in each file point at the hazards and unusual values.
 
-## cells/tg.spice (opening comment)
+## 1 cells/tg.spice (opening comment)
 
 ```
 * tg: transmission gate between a and b; c high (cb low) closes it.
@@ -22,7 +22,7 @@ per file; the short comments left in each file point at the hazards and unusual 
 * which is what a schematic without layout should carry.
 ```
 
-## cells/sc2x.spice (opening comment)
+## 2 cells/sc2x.spice (opening comment)
 
 ```
 * sc2x: the switched-capacitor network of the gain-of-two stage, both sides, bottom-plate sampling.
@@ -54,7 +54,7 @@ per file; the short comments left in each file point at the hazards and unusual 
 *     shared drain (terminal a) on the summing node.
 ```
 
-## cells/sc2x.spice (comment above the wire loads)
+## 3 cells/sc2x.spice (comment above the wire loads)
 
 ```
 * ---- Estimated wire loads (until sc2x is drawn), to vss.
@@ -64,7 +64,7 @@ per file; the short comments left in each file point at the hazards and unusual 
 * junctions), and the open Cf input switch's drain, about 19 fF, behind Ron: about 0.12 pF of load.
 ```
 
-## cells/furrow_slew.spice (opening comment)
+## 4 cells/furrow_slew.spice (opening comment)
 
 ```
 * furrow_slew: the top of the IP, a fully-differential switched-capacitor gain-of-two stage.
@@ -75,7 +75,7 @@ per file; the short comments left in each file point at the hazards and unusual 
 * vddb, the boost supply, is its own pin (tied to vdd on the chip) so that its current is measurable.
 ```
 
-## cells/phdrv.spice (opening comment)
+## 5 cells/phdrv.spice (opening comment)
 
 ```
 * phdrv: switch drivers of furrow-slew. From the bench's phases ph1, ph1e, ph2 and the sequencer's
@@ -107,7 +107,7 @@ per file; the short comments left in each file point at the hazards and unusual 
 * delay gate; wnx/wpx cross-coupling inverters; wnc/wpc final c driver; wnb/wpb final cb driver.
 ```
 
-## benches/env.inc (opening comment)
+## 6 benches/env.inc (opening comment)
 
 ```
 * env.inc: the bench surroundings of the furrow-slew stage, shared by the decks.
@@ -120,7 +120,7 @@ per file; the short comments left in each file point at the hazards and unusual 
 *   the next stage samples outp/outn when its early phase ph2l falls, 1 ns before ph2 (57.4 ns).
 ```
 
-## benches/env.inc (comment above nextstage; its hazard sentence stays in the file)
+## 7 benches/env.inc (comment above nextstage; its hazard sentence stays in the file)
 
 ```
 * Next stage: the bottom-plate sampler of the following stage, 1 pF per side (cap_cmim). The
@@ -134,7 +134,7 @@ per file; the short comments left in each file point at the hazards and unusual 
 * Gate drives: two-inverter buffers of the kit's devices from ph2 and ph2l.
 ```
 
-## benches/idle.sp (opening comment)
+## 8 benches/idle.sp (opening comment)
 
 ```
 * idle: quiescent current of the boost circuit (sre, on vddb) against the ota's whole current
@@ -157,7 +157,7 @@ per file; the short comments left in each file point at the hazards and unusual 
 *              at vddb; well below it, the boost fires at zero input and vddb_ua counts that)
 ```
 
-## benches/offset.sp (opening comment)
+## 9 benches/offset.sp (opening comment)
 
 ```
 * offset: input-referred offset of the furrow-slew stage (one mismatch sample per run)
@@ -177,7 +177,7 @@ per file; the short comments left in each file point at the hazards and unusual 
 *   vos_mv   held differential sample / 2 (the stage gain), in mV, signed (row offset_sigma)
 ```
 
-## benches/pd.sp (opening comment)
+## 10 benches/pd.sp (opening comment)
 
 ```
 * pd: power-down current of the furrow-slew stage, clocks running (review finding R6)
@@ -200,7 +200,7 @@ per file; the short comments left in each file point at the hazards and unusual 
 *   vddb_ua     avg current into the vddb pin, in uA (signed)
 ```
 
-## benches/tg.sp (opening comment)
+## 11 benches/tg.sp (opening comment)
 
 ```
 * tg bench: on-resistance of the closed transmission gates of sc2x against the signal level (review finding R1)
@@ -223,7 +223,7 @@ per file; the short comments left in each file point at the hazards and unusual 
 *   ron_e_max_ohm    p1e switch, worst over 0.2 V to vcm
 ```
 
-## benches/transfer.sp (opening comment)
+## 12 benches/transfer.sp (opening comment)
 
 ```
 * transfer: DC transfer of the furrow-slew stage after a wake through the co-simulated wake sequencer
@@ -274,40 +274,40 @@ per file; the short comments left in each file point at the hazards and unusual 
 *   against target (gain and offset), for the reader.
 ```
 
-## benches/returnmap_cm1.sp (opening comment)
+## 13 benches/returnmap_cm1.sp (opening comment)
 
 ```
 * CMFB1 loop, broken at its joint cm1o -> cm1i: cm1i is forced to x; the return is cm1o.
 ```
 
-## benches/returnmap_cm2.sp (opening comment)
+## 14 benches/returnmap_cm2.sp (opening comment)
 
 ```
 * CMFB2 loop, broken at its sense inputs: senp and senn are forced to x; the return is the output
 * common mode.
 ```
 
-## benches/returnmap_o1cm.sp (opening comment)
+## 15 benches/returnmap_o1cm.sp (opening comment)
 
 ```
 * o1 common-mode loop, broken at o1p and o1n together (the thesis's break point, Chapter 4.3):
 * the load side of both o1 nets is forced to x; the return is the mean of the drivers' side.
 ```
 
-## benches/returnmap_o1dm.sp (opening comment)
+## 16 benches/returnmap_o1dm.sp (opening comment)
 
 ```
 * o1 differential loop, broken at o1p and o1n apart: the load sides are forced to vdd/2 +- x/2; the
 * return is the drivers' side difference.
 ```
 
-## benches/returnmap_env.inc (opening comment)
+## 17 benches/returnmap_env.inc (opening comment)
 
 ```
 * returnmap_env.inc: the DC surroundings of the amplifier core for the return-map bench.
 ```
 
-## benches/wake_seq_cosim.inc (opening comment)
+## 18 benches/wake_seq_cosim.inc (opening comment)
 
 ```
 * wake_seq_cosim: the wake sequencer (rtl/wake_seq.sv) co-simulated in Icarus through ngspice's
@@ -317,7 +317,7 @@ per file; the short comments left in each file point at the hazards and unusual 
 *   
 ```
 
-## benches/returnmap.toml (opening comment)
+## 19 benches/returnmap.toml (opening comment)
 
 ```
 # Loops of the amplifier core for scripts/returnmap.py (review R5): each broken at one point, swept
@@ -327,7 +327,7 @@ per file; the short comments left in each file point at the hazards and unusual 
 # gate vbpc), picked by their gates so that the split finds them in the extracted core too.
 ```
 
-## rtl/wake_seq.sv (opening comment)
+## 20 rtl/wake_seq.sv (opening comment)
 
 ```
 // wake_seq: wake sequencer of the furrow-slew stage.
@@ -349,7 +349,7 @@ per file; the short comments left in each file point at the hazards and unusual 
 // Every output comes straight from a flop: no glitch reaches the analog pins.
 ```
 
-## rtl/rtl.mk (opening comment)
+## 21 rtl/rtl.mk (opening comment)
 
 ```
 # Wake sequencer for co-simulation: included by the top Makefile, run from the project's root.
@@ -366,7 +366,7 @@ per file; the short comments left in each file point at the hazards and unusual 
 # Include this file after the top Makefile's first target, or `rtl` becomes the default goal.
 ```
 
-## scripts/bench_times.py (module docstring)
+## 22 scripts/bench_times.py (module docstring)
 
 ```
 Wall time of each bench run of a signoff run, from its run folders.
@@ -377,13 +377,13 @@ the run's wall time. Prints one line a bench: runs, total and longest seconds, a
 Usage: bench_times.py OUT   (OUT: signoff's out folder, e.g. build/signoff/furrow-slew)
 ```
 
-## scripts/wrdata.py (module docstring)
+## 23 scripts/wrdata.py (module docstring)
 
 ```
 Reading ngspice wrdata files: one scale column and one or more value columns a line.
 ```
 
-## scripts/spectrum.py (module docstring)
+## 24 scripts/spectrum.py (module docstring)
 
 ```
 SFDR of a coherent record: the post script of the sfdr bench.
@@ -401,7 +401,7 @@ the spur's bin and the fundamental's amplitude. Exit 1 with a message on a missi
 too few rows, non-finite values, an instant outside the record, or a tone in another bin than told.
 ```
 
-## scripts/returnmap.py (module docstring)
+## 25 scripts/returnmap.py (module docstring)
 
 ```
 Return map of broken feedback loops: counts the DC operating states of each loop.
@@ -444,7 +444,7 @@ Criteria (the constants below):
   of g there: sweep a little beyond the rails (e.g. -vdd/4 to 5*vdd/4) so that every state is inside.
 ```
 
-## tests/test_returnmap.py (module docstring)
+## 26 tests/test_returnmap.py (module docstring)
 
 ```
 scripts/returnmap.py: loops broken, swept up and down with ngspice DC, crossings counted.
@@ -452,19 +452,19 @@ scripts/returnmap.py: loops broken, swept up and down with ngspice DC, crossings
 The circuits in tests/cases/ use ngspice's built-in level-1 MOS models, so they need no kit.
 ```
 
-## tests/test_bench_times.py (module docstring)
+## 27 tests/test_bench_times.py (module docstring)
 
 ```
 Tests of scripts/bench_times.py on run folders with set modification times.
 ```
 
-## tests/test_spectrum.py (module docstring)
+## 28 tests/test_spectrum.py (module docstring)
 
 ```
 scripts/spectrum.py: SFDR of a 64-point coherent record, on synthetic records.
 ```
 
-## benches/returnmap_env.inc (comment after the includes)
+## 29 benches/returnmap_env.inc (comment after the includes)
 
 ```
 * The ota with its bias, the summing nodes held at vcmi through the p1e switches of sc2x (phase 1:
@@ -473,7 +473,7 @@ scripts/spectrum.py: SFDR of a 64-point coherent record, on synthetic records.
 * break of one loop each; the other loops stay closed. Not part of the IP.
 ```
 
-## benches/wake.sp (opening comment)
+## 30 benches/wake.sp (opening comment)
 
 ```
 * wake: wake of the furrow-slew stage from enable to the first correct output, with the wake

@@ -1,6 +1,6 @@
 # Switches: transmission gates, their driver, review finding R1
 
-## R1: Ron of a closed gate at mid-rail
+## 1 R1: Ron of a closed gate at mid-rail
 
 The design review (finding R1) expected a plain transmission gate at L = 0.13 µm to be tens of kΩ at
 mid-rail at slow_cold (ss, 1.08 V, −20 °C). The tg bench's method (1 mV forced across the closed
@@ -28,7 +28,7 @@ The gates are therefore NMOS L = 0.35 µm, PMOS L = 0.13 µm, PMOS twice the NMO
 that keeps the typ spread over ±0.15 V lowest). A plain gate meets every R1 budget; no boosted NMOS
 gate level is needed and phdrv drives the rails.
 
-## Sizes and the tg bench figures
+## 2 Sizes and the tg bench figures
 
 `signoff sim signoff/furrow-slew.toml tg --corner C` (the bench reads the sizes from sc2x's
 parameters):
@@ -55,7 +55,7 @@ terms cancel between the sides).
 Cross-check: a 1 µA current forced through the φ2 gate at mid-rail, typ, gives 241.6 Ω, as the
 bench does.
 
-## Capacitance of the switches (AC at 1 MHz, typ, level 0.6 V; p1e at 0.4 V)
+## 3 Capacitance of the switches (AC at 1 MHz, typ, level 0.6 V; p1e at 0.4 V)
 
 | Switch | off, terminal a | off, terminal b | on, whole gate (a = b) |
 |---|---|---|---|
@@ -75,7 +75,7 @@ Gate loads on phdrv: p1 about 175 fF (4 × NMOS 10/0.35 at its on level), p1b ab
 about 210 fF, p2b about 130 fF, p1e about 35 fF, p1eb about 10 fF, plus sc2x's and phdrv's
 estimated wire loads.
 
-## eq gate in the ota (not in sc2x)
+## 4 eq gate in the ota (not in sc2x)
 
 The gate size first planned for eq (about 1 µm/0.13 µm NMOS and 2 µm PMOS) is the 79 kΩ gate of
 the first table at slow_cold, far from the 5 kΩ budget of R1. By the same method: 3/0.35 NMOS +
@@ -83,7 +83,7 @@ the first table at slow_cold, far from the 5 kΩ budget of R1. By the same metho
 2.6 kΩ at mid-rail and 5.1 kΩ worst over vcm ± 0.3 V at slow_cold (0.98 kΩ typ). phdrv's eq chain
 is sized for the 3/0.35 + 4/0.13 gate and a 2 µm PMOS restore gate; 4/0.35 adds about 5 fF.
 
-## phdrv
+## 5 phdrv
 
 Each output pair: the first gate (NAND2 with amp_en, or OAI21 for eq) holds everything behind it
 when amp_en is low; an inverter; then two branches of equal delay (an inverter, or an always-on
@@ -111,7 +111,7 @@ A transient of sc2x with phdrv and an ideal 1 mS, 10 MΩ amplifier (outputs' com
 vcm, 1 pF loads) with the input alternating ±0.3 V differential gave 2·vin to within 0.13 mV,
 the finite-gain error of that amplifier, and the sign outp − outn = 2·(vinp − vinn).
 
-## Failures and traps met
+## 6 Failures and traps met
 
 - **A wide single-finger PMOS conducts far less per µm.** The first φ2 candidate (11/0.35 NMOS,
   22/0.13 PMOS, one finger each), sized from 10 µm test devices to 1 kΩ worst at slow_cold, read
