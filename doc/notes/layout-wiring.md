@@ -3,7 +3,7 @@
 The figures here come from runs of the settle and loop benches on the extracted ota (`signoff sim`
 with signoff/ota.toml or signoff/furrow-slew.toml, `--samples 0`), made while layout/ota.py was
 drawn, on working trees before commit a331c56 (extracted core; the other blocks schematic); the
-kept design is the one that commit holds. Each "removed" figure is the same deck run again by hand
+kept design is the one that commit holds. Each "removed" figure is the same deck run again in ngspice
 with the extracted wiring capacitance of the named nets deleted from the netlist, which shows where
 a loss comes from.
 
