@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import math
 import shutil
 import subprocess
 import sys
@@ -13,6 +12,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spectrum  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Sources
@@ -125,17 +127,10 @@ def sfdr(record, tone_bin):
         raise RecordError(f"sfdr: a record of {count} samples, or with non-finite values")
     if not 0 < tone_bin < count / 2:
         raise RecordError(f"sfdr: bin {tone_bin} lies outside 1..{count // 2 - 1}")
-    spectrum = np.fft.rfft(record)
-    power = np.abs(spectrum) ** 2
-    bins = np.arange(1, len(power))
-    largest = int(bins[np.argmax(power[1:])])
-    if largest != tone_bin:
-        raise RecordError(f"sfdr: the largest bin is {largest}, not the tone's {tone_bin}")
-    spurs = bins[bins != tone_bin]
-    spur = int(spurs[np.argmax(power[spurs])])
-    if power[spur] <= 0:
-        raise RecordError("sfdr: every spur bin is exactly zero")
-    return 10 * math.log10(power[tone_bin] / power[spur]), spur, 2 * abs(spectrum[tone_bin]) / count
+    try:
+        return spectrum.sfdr(record, tone_bin)
+    except spectrum.SpectrumError as error:
+        raise RecordError(f"sfdr: {error}") from None
 
 
 def transfer(vin, vout):

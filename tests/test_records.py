@@ -136,7 +136,7 @@ def test_sfdr_larger_spur_decides_in_either_order(first, second, spur):
 
 
 def test_sfdr_tone_in_another_bin_fails():
-    with pytest.raises(records.RecordError, match="not the tone's 53"):
+    with pytest.raises(records.RecordError, match="not the tone's bin 53"):
         records.sfdr(tone(0.6, TONE) + tone(1e-3, 53), 53)
 
 
