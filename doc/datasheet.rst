@@ -226,7 +226,8 @@ high (en set up before edge 1).
 
 en low clears every flop of wake_seq asynchronously, with the clock running or stopped: bias_en,
 amp_en, hold and ready fall at once, every switch opens, the amplifier's sources turn off and iref
-is pulled to vdd. The power-down current is then 0.61 µA at fast and 85 C (row pd_current).
+is pulled to vdd. The power-down current is then 0.61 µA at fast and 85 C (row pd_current, CI run
+of 2de6557, extracted ota).
 
 7 Results
 =========

@@ -34,3 +34,18 @@
   on the same line and on stderr; the exit status stays 0 for it. Runs that can't be measured
   (ngspice errors, non-convergence, garbled sweeps, a jump check that can't decide) still exit 1 with
   no figure. The tests of the hidden latch and of the step now read the figure.
+
+## 4 A check printed with no name
+- Seen: the first reset bench of the sequencer (benches/reset_tb.sv) printed `PASS ` with an empty
+  name, and scripts/seqtb.py refused the line.
+- Cause: in Icarus 13 a `?:` that picks between two `$sformatf` strings gives an empty string.
+- Fix: reset_tb.sv builds the name with if and else (its comment says why); seqtb.py still refuses
+  any line without a check name.
+
+## 5 Two record runs in one folder
+- Seen: the long records at typ failed with "no 'done 4104' line: the bench stopped early" on every
+  SFDR record, though each output file ended with that line.
+- Cause: a second run of scripts/records.py, left from an interrupted loop, wrote the same work
+  folder at the same time, and each read files that the other was rewriting.
+- Fix: one run a folder (`make records` gives each corner its own); the run alone then passed
+  (doc/records.md, section 5).
