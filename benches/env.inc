@@ -65,6 +65,18 @@ XMo   iref  d    vdd  vdd  sg13_lv_pmos  w=5u  l=1u
 .ends irefsrc
 
 *-------------------------------------------------------------------------------
+* Step guard
+*-------------------------------------------------------------------------------
+* Connected to nothing: the corners of these single pulses put a time point every 100 ps from t0
+* to t0 + 1.5 ns, so that a run that steps up to 1 ns keeps a 100 ps step around a read.
+.subckt stepguard t0=0
+V0    g0  0  pulse(0 1 {t0}      0.1n 0.1n 0.1n)
+V1    g1  0  pulse(0 1 {t0+0.4n} 0.1n 0.1n 0.1n)
+V2    g2  0  pulse(0 1 {t0+0.8n} 0.1n 0.1n 0.1n)
+V3    g3  0  pulse(0 1 {t0+1.2n} 0.1n 0.1n 0.1n)
+.ends stepguard
+
+*-------------------------------------------------------------------------------
 * Common mode
 *-------------------------------------------------------------------------------
 * vcm through 50 Ohm

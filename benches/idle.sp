@@ -69,8 +69,9 @@ Rinn   ia     vinn  200
 *-------------------------------------------------------------------------------
 .control
 * The figure comes from a transient, not from .op: a failed operating point silently becomes a
-* transient one.
-tran 0.1n 500n 0 0.1n
+* transient one. The step goes up to 1 ns, in the averaging window too: with 0.1 ns throughout,
+* boost_pct differed by 0.0013 at typ.
+tran 0.1n 500n 0 1n
 
 * averages over the last two whole clock periods
 let iota = -i(vdda) - i(vddb)

@@ -1,5 +1,5 @@
 *-------------------------------------------------------------------------------
-* loop.sp  loop gains and phase margins in the amplify phase
+* loop.sp  loop gains of the amplify phase, written for loop_margin.py
 *-------------------------------------------------------------------------------
 .include benches/amplify.inc
 
@@ -12,14 +12,13 @@
 *-------------------------------------------------------------------------------
 * Runs
 *-------------------------------------------------------------------------------
+* Each loop gain goes to loop_NAME.txt with its continuous phase (cph), and the post script reads
+* the margins from the files. A measure here would void the run of a loop that never crosses 0 dB.
 .control
 set wr_singlescale
 set wr_vecnames
 * loop gain from the two injections
 define tian(tv, ti)  (tv*ti - 1)/(tv + ti + 2)
-
-* phase in degrees to (-180, 180]
-define wrap(phase)   phase - 360*ceil((phase - 180)/360)
 
 * operating point
 op
@@ -38,22 +37,16 @@ alterparam dmi=1
 reset
 ac dec 20 10 10G
 let idrive = (i(vdp) - i(vdn))/2
-let t     = tian({$voltage_plot}.tv, -idrive/(idrive + 1))
-let mt_dm = mag(t)
-let pt_dm = cph(t)*180/pi
-meas ac fc_dm when mt_dm=1 fall=1
-meas ac ph_dm find pt_dm at=fc_dm
-let pm_diff_deg = 180 + wrap(ph_dm)
-let fc_dm_mhz   = fc_dm/1e6
+let t      = tian({$voltage_plot}.tv, -idrive/(idrive + 1))
+let lg_db  = db(t)
+let lg_ph  = cph(t)*180/pi
+wrdata loop_dm.txt lg_db lg_ph
 * Read the ota's gain at 1 kHz, above the 140 Hz corner of the 1 GOhm resistors with the summing
 * node and below the dominant pole, and divide by the nominal feedback factor 0.43.
+let mt_dm  = mag(t)
 meas ac t0_dm find mt_dm at=1k
-let a0_db = 20*log10(t0_dm/0.43)
-print pm_diff_deg fc_dm_mhz a0_db
-* loop gain for the datasheet's plot
-let lg_db = db(t)
-let lg_ph = wrap(pt_dm)
-wrdata loop_dm.txt lg_db lg_ph
+let a0_db  = 20*log10(t0_dm/0.43)
+print a0_db
 alterparam dmi=0
 
 * cm2 loop
@@ -67,17 +60,9 @@ alterparam c2i=1
 reset
 ac dec 20 10 10G
 let idrive = (i(vcp) + i(vcn))/2
-let t     = tian({$voltage_plot}.tv, -idrive/(idrive + 1))
-let mt_c2 = mag(t)
-let pt_c2 = cph(t)*180/pi
-meas ac fc_c2 when mt_c2=1 fall=1
-meas ac ph_c2 find pt_c2 at=fc_c2
-let pm_cm2_deg = 180 + wrap(ph_c2)
-let fc_cm2_mhz = fc_c2/1e6
-print pm_cm2_deg fc_cm2_mhz
-* loop gain for the datasheet's plot
-let lg_db = db(t)
-let lg_ph = wrap(pt_c2)
+let t      = tian({$voltage_plot}.tv, -idrive/(idrive + 1))
+let lg_db  = db(t)
+let lg_ph  = cph(t)*180/pi
 wrdata loop_cm2.txt lg_db lg_ph
 alterparam c2i=0
 
@@ -91,17 +76,9 @@ alterparam c1v=0
 alterparam c1i=1
 reset
 ac dec 20 10 10G
-let t     = tian({$voltage_plot}.tv, -i(vc1)/(i(vc1) + 1))
-let mt_c1 = mag(t)
-let pt_c1 = cph(t)*180/pi
-meas ac fc_c1 when mt_c1=1 fall=1
-meas ac ph_c1 find pt_c1 at=fc_c1
-let pm_cm1_deg = 180 + wrap(ph_c1)
-let fc_cm1_mhz = fc_c1/1e6
-print pm_cm1_deg fc_cm1_mhz
-* loop gain for the datasheet's plot
-let lg_db = db(t)
-let lg_ph = wrap(pt_c1)
+let t      = tian({$voltage_plot}.tv, -i(vc1)/(i(vc1) + 1))
+let lg_db  = db(t)
+let lg_ph  = cph(t)*180/pi
 wrdata loop_cm1.txt lg_db lg_ph
 alterparam c1i=0
 
@@ -117,16 +94,9 @@ alterparam dmi=1
 reset
 ac dec 20 10 10G
 let idrive = (i(vdp) - i(vdn))/2
-let t     = tian({$voltage_plot}.tv, -idrive/(idrive + 1))
-let mt_dm = mag(t)
-let pt_dm = cph(t)*180/pi
-meas ac fc_dm_boost when mt_dm=1 fall=1
-meas ac ph_dm_boost find pt_dm at=fc_dm_boost
-let pm_diff_boost_deg = 180 + wrap(ph_dm_boost)
-print pm_diff_boost_deg
-* loop gain for the datasheet's plot
-let lg_db = db(t)
-let lg_ph = wrap(pt_dm)
+let t      = tian({$voltage_plot}.tv, -idrive/(idrive + 1))
+let lg_db  = db(t)
+let lg_ph  = cph(t)*180/pi
 wrdata loop_dm_boost.txt lg_db lg_ph
 alterparam dmi=0
 
@@ -141,13 +111,10 @@ alterparam c2i=1
 reset
 ac dec 20 10 10G
 let idrive = (i(vcp) + i(vcn))/2
-let t     = tian({$voltage_plot}.tv, -idrive/(idrive + 1))
-let mt_c2 = mag(t)
-let pt_c2 = cph(t)*180/pi
-meas ac fc_c2_boost when mt_c2=1 fall=1
-meas ac ph_c2_boost find pt_c2 at=fc_c2_boost
-let pm_cm2_boost_deg = 180 + wrap(ph_c2_boost)
-print pm_cm2_boost_deg
+let t      = tian({$voltage_plot}.tv, -idrive/(idrive + 1))
+let lg_db  = db(t)
+let lg_ph  = cph(t)*180/pi
+wrdata loop_cm2_boost.txt lg_db lg_ph
 alterparam c2i=0
 
 * boosted cm1 loop
@@ -160,12 +127,9 @@ alterparam c1v=0
 alterparam c1i=1
 reset
 ac dec 20 10 10G
-let t     = tian({$voltage_plot}.tv, -i(vc1)/(i(vc1) + 1))
-let mt_c1 = mag(t)
-let pt_c1 = cph(t)*180/pi
-meas ac fc_c1_boost when mt_c1=1 fall=1
-meas ac ph_c1_boost find pt_c1 at=fc_c1_boost
-let pm_cm1_boost_deg = 180 + wrap(ph_c1_boost)
-print pm_cm1_boost_deg
+let t      = tian({$voltage_plot}.tv, -i(vc1)/(i(vc1) + 1))
+let lg_db  = db(t)
+let lg_ph  = cph(t)*180/pi
+wrdata loop_cm1_boost.txt lg_db lg_ph
 .endc
 .end

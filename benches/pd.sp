@@ -62,8 +62,9 @@ Rinn   ia     vinn  200
 *-------------------------------------------------------------------------------
 .control
 * The figure comes from a transient, not from .op: a failed operating point silently becomes a
-* transient one.
-tran 0.1n 500n 0 0.1n
+* transient one. The step goes up to 1 ns, in the averaging window too: with 0.1 ns throughout,
+* current_ua differed by 0.00002 uA at fast and 85 C.
+tran 0.1n 500n 0 1n
 
 * currents into the IP's pins: a supply delivers -i(V); Viref's current flows from irb into iref
 let idd = -i(vdd)

@@ -55,9 +55,9 @@ Xld    outp outn ldp ldn topp topn ph2n ph2l vcm vdd 0 nextstage
 *-------------------------------------------------------------------------------
 * Probes
 *-------------------------------------------------------------------------------
-* The long run steps up to 1 ns. This source, connected to nothing, puts a corner every 100 ps
+* Every run steps up to 1 ns. This source, connected to nothing, puts a corner every 100 ps
 * around the long run's reads (897.4, 1544.5 and 1545.3 ns), so the step stays at or under 100 ps
-* there. The short runs keep a 100 ps step throughout.
+* there; the step guards below do the same for the short runs.
 Vguard    guard         0            pwl(0 0
 + 896.8n 0 896.9n 0 897.0n 0 897.1n 0 897.2n 0 897.3n 0 897.4n 0 897.5n 0 897.6n 0 897.7n 0
 + 897.8n 0 897.9n 0 898.0n 0 1543.9n 0 1544.0n 0 1544.1n 0 1544.2n 0 1544.3n 0 1544.4n 0
@@ -69,6 +69,16 @@ XMplain   xst.xota.vsw  gate_plain   vddb  vddb  sg13_lv_pmos  w=2u  l=0.13u
 Vplain    gate_plain    0            {vdd*(1 - plain)}
 XMforced  xst.xota.vsw  gate_forced  0     0     sg13_lv_nmos  w=2u  l=0.13u
 Vforced   gate_forced   0            {vdd*forced}
+
+* short runs' reads: the phase-2 starts of periods 1 and 3 with det2 before the latter, and the
+* ends of periods 1, 2 and 3
+Xguard1   stepguard  t0=189.0n
+Xguard2   stepguard  t0=190.6n
+Xguard3   stepguard  t0=248.2n
+Xguard4   stepguard  t0=373.8n
+Xguard5   stepguard  t0=438.8n
+Xguard6   stepguard  t0=440.4n
+Xguard7   stepguard  t0=498.2n
 
 .save v(outp) v(outn) v(ldp) v(ldn) v(topp) v(topn)
 .save v(xst.xota.o1p) v(xst.xota.o1n) v(xst.xota.o1cs) v(xst.xota.det) v(xst.xota.det2) v(xst.xota.vsw)
@@ -109,79 +119,91 @@ meas tran ref3 find ld at=1545.3n
 let differential = v(outp) - v(outn)
 meas tran final3 find differential at=1544.5n
 
-* plain run
+* plain and forced runs
+* Each holds vsw from its start, so its slew is read in period 1, the first full-scale step from
+* a settled output, and the run stops there.
 alterparam stretch=1
 alterparam plain=1
 reset
-tran 0.1n 502n 0 0.1n
+tran 0.1n 252n 0 1n
 set plain_plot = $curplot
-
-* forced run
 alterparam plain=0
 alterparam forced=1
 reset
-tran 0.1n 502n 0 0.1n
+tran 0.1n 252n 0 1n
 set forced_plot = $curplot
 
 * normal run
 alterparam forced=0
 reset
-tran 0.1n 502n 0 0.1n
+tran 0.1n 502n 0 1n
 set normal_plot = $curplot
 let ld = v(ldp) - v(topp) - v(ldn) + v(topn)
 meas tran got2 find ld at=374.5n
 meas tran got3 find ld at=499.5n
 
-* short runs, period 3
-set runs = ( plain forced normal )
-foreach plot $plain_plot $forced_plot $normal_plot
-  setplot $plot
-  set run = $runs[1]
-  shift runs
-  let window        = (time gt 441.7n) * (time lt 499.8n)
+* step reads: plain and forced in period 1, normal in period 3
+set runs      = ( plain forced normal )
+set run_plots = ( $plain_plot $forced_plot $normal_plot )
+set offsets   = ( 250 250 0 )
+foreach run $runs
+  setplot $run_plots[1]
+  set offset = $offsets[1]
+  shift run_plots
+  shift offsets
+  let from = 441.7n - $offset*1n
+  let to   = 499.5n - $offset*1n
+  let band_to = 498.7n - $offset*1n
+  set from    = "$&from"
+  set to      = "$&to"
+  set band_to = "$&band_to"
+  let window        = (time gt from) * (time lt to + 0.3n)
   let o1dm          = abs(v(xst.xota.o1p) - v(xst.xota.o1n))/2
-  let o1dm_peak     = vecmax(o1dm*window)
   let tail_boost    = abs(@n.xmw1.nsg13_lv_pmos[ids])
   let cascode_boost = abs(@n.xmw2.nsg13_lv_pmos[ids])
-  let tail_peak     = vecmax(tail_boost*window)
+  let {$run}_o1dm_peak = vecmax(o1dm*window)
+  let {$run}_tail_peak = vecmax(tail_boost*window)
 
   * slew of each output
   * A missing crossing leaves its measure undefined, and the slew that uses it voids the run.
   foreach side p n
-    meas tran {$run}_start_$side find v(out$side) at=441.7n
-    meas tran {$run}_end_$side find v(out$side) at=499.5n
+    meas tran {$run}_start_$side find v(out$side) at=$from
+    meas tran {$run}_end_$side find v(out$side) at=$to
     let low  = level({$run}_start_$side, {$run}_end_$side, 0.2)
     let high = level({$run}_start_$side, {$run}_end_$side, 0.8)
     set low  = "$&low"
     set high = "$&high"
-    meas tran {$run}_low_$side when v(out$side)=$low cross=1 td=441.7n
-    meas tran {$run}_high_$side when v(out$side)=$high cross=1 td=441.7n
+    meas tran {$run}_low_$side when v(out$side)=$low cross=1 td=$from
+    meas tran {$run}_high_$side when v(out$side)=$high cross=1 td=$from
     let step = abs({$run}_end_$side - {$run}_start_$side)
-    let slew_$side = 0.6*step/({$run}_high_$side - {$run}_low_$side)/1e6
+    let {$run}_slew_$side = 0.6*step/({$run}_high_$side - {$run}_low_$side)/1e6
   end
 
   * settling time
   * The band and its final value end 0.1 ns before the next stage's early phase falls (498.7 and
-  * 1544.5 ns), since that switch's kick is no part of the sample.
+  * 1544.5 ns), since that switch's kick is no part of the sample. Periods 1 and 3 amplify the same
+  * input.
   let band   = abs(v(outp) - v(outn) - {$long_plot}.final3)
-  let beyond = (band gt 1.2m) * (time ge 441.7n) * (time le 498.7n)
-  meas tran {$run}_band_end find band at=498.7n
+  let beyond = (band gt 1.2m) * (time ge from) * (time le band_to)
+  meas tran {$run}_band_end find band at=$band_to
   let band_end = {$run}_band_end
   let settle   = 0
   if vecmax(beyond) > 0
-    let settle = vecmax(beyond*(time - 441.7n))*1e9
+    let settle = vecmax(beyond*(time - from))*1e9
   end
   if band_end > 1.2m
     let settle = 9999
   end
+  let {$run}_settle = settle
 
   * waveforms
-  * wrdata writes the plot's own time scale, so the cut record moves to a plot of its own.
-  let first = floor(mean(time lt 430n)*length(time) + 0.5)
-  let last  = floor(mean(time le 500n)*length(time) + 0.5) - 1
+  * wrdata writes the plot's own time scale, so the cut record moves to a plot of its own, on
+  * period 3's time axis.
+  let first = floor(mean(time lt from - 11.7n)*length(time) + 0.5)
+  let last  = floor(mean(time le to + 0.5n)*length(time) + 0.5) - 1
   set first = "$&first"
   set last  = "$&last"
-  let wave_time          = time[$first,$last]
+  let wave_time          = time[$first,$last] + $offset*1n
   let wave_outp          = v(outp)[$first,$last]
   let wave_outn          = v(outn)[$first,$last]
   let wave_tail_boost    = tail_boost[$first,$last]
@@ -189,9 +211,10 @@ foreach plot $plain_plot $forced_plot $normal_plot
   foreach net o1p o1n o1cs det det2 vsw
     let wave_$net = v(xst.xota.$net)[$first,$last]
   end
+  set source_plot = $curplot
   setplot new
   foreach name time outp outn o1p o1n o1cs det det2 vsw tail_boost cascode_boost
-    let $name = {$plot}.wave_$name
+    let $name = {$source_plot}.wave_$name
   end
   setscale time
   wrdata wave_{$run}.txt outp outn o1p o1n o1cs det det2 vsw tail_boost cascode_boost
@@ -210,7 +233,7 @@ end
 * The boost never fires at some corners, so its turn-on is a vector search that gives 9999
 * there, where a measure would fail and void the run.
 let itail = abs(@n.xmtail.nsg13_lv_pmos[ids])
-let on    = (tail_boost ge {$forced_plot}.tail_peak/2) * window
+let on    = (tail_boost ge {$forced_plot}.forced_tail_peak/2) * window
 let late  = (((tail_boost gt 0.01*itail) + (cascode_boost gt 0.01*itail)) gt 0) * window
 let boost_on_ns  = 9999
 if vecmax(on) > 0
@@ -222,12 +245,12 @@ if vecmax(late) > 0
 end
 
 * slews
-let slew_p_vus        = slew_p
-let slew_n_vus        = slew_n
-let slew_plain_p_vus  = {$plain_plot}.slew_p
-let slew_plain_n_vus  = {$plain_plot}.slew_n
-let slew_forced_p_vus = {$forced_plot}.slew_p
-let slew_forced_n_vus = {$forced_plot}.slew_n
+let slew_p_vus        = normal_slew_p
+let slew_n_vus        = normal_slew_n
+let slew_plain_p_vus  = {$plain_plot}.plain_slew_p
+let slew_plain_n_vus  = {$plain_plot}.plain_slew_n
+let slew_forced_p_vus = {$forced_plot}.forced_slew_p
+let slew_forced_n_vus = {$forced_plot}.forced_slew_n
 let boost_ratio_p     = slew_p_vus/slew_plain_p_vus
 let boost_ratio_n     = slew_n_vus/slew_plain_n_vus
 let forced_ratio_p    = slew_forced_p_vus/slew_plain_p_vus
@@ -242,12 +265,12 @@ meas tran o1dm_end find o1dm at=499.5n
 let o1cm_peak_mv = vecmax(abs(o1cm - o1cm_start)*window)*1000
 let o1cs_err_mv  = (o1cs_start - o1cm_start)*1000
 let det2_end_v   = det2_end
-let o1dm_slew_mv = {$plain_plot}.o1dm_peak*1000
+let o1dm_slew_mv = {$plain_plot}.plain_o1dm_peak*1000
 let o1dm_end_mv  = o1dm_end*1000
 
 * settling
-let settle_ns       = settle
-let settle_plain_ns = {$plain_plot}.settle
+let settle_ns       = normal_settle
+let settle_plain_ns = {$plain_plot}.plain_settle
 
 print error_pct e2 e3 boost_ratio_p boost_ratio_n forced_ratio_p forced_ratio_n
 print boost_on_ns boost_off_ns o1cm_peak_mv o1cs_err_mv det2_end_v o1dm_slew_mv o1dm_end_mv

@@ -82,6 +82,18 @@ Rinn   ib     vinn   200
 *-------------------------------------------------------------------------------
 * Probes
 *-------------------------------------------------------------------------------
+* The run steps up to 1 ns. This source, connected to nothing, puts a corner every 100 ps in four
+* windows of every period from E8 on, so the step stays at or under 100 ps there: 57.0 to 59.0 ns
+* (ph2l falls, the held read at 58.2 ns, ph2 falls), 61.5 to 62.5 ns (the late read), 121.0 to
+* 122.4 ns (the input read at 121.5 ns, ph1e falls) and the last 0.4 ns before the next edge, where
+* the power window starts and ends.
+Vguard guard  0      pwl(0 0 57n 0 57.1n 0 57.2n 0 57.3n 0 57.4n 0 57.5n 0 57.6n 0 57.7n 0 57.8n 0
++ 57.9n 0 58n 0 58.1n 0 58.2n 0 58.3n 0 58.4n 0 58.5n 0 58.6n 0 58.7n 0 58.8n 0
++ 58.9n 0 59n 0 61.5n 0 61.6n 0 61.7n 0 61.8n 0 61.9n 0 62n 0 62.1n 0 62.2n 0
++ 62.3n 0 62.4n 0 62.5n 0 121n 0 121.1n 0 121.2n 0 121.3n 0 121.4n 0 121.5n 0 121.6n 0
++ 121.7n 0 121.8n 0 121.9n 0 122n 0 122.1n 0 122.2n 0 122.3n 0 122.4n 0 124.6n 0
++ 124.7n 0 124.8n 0 124.9n 0 125n 0) r=0 td={E0 + 8*T}
+
 .save v(ldp) v(ldn) v(topp) v(topn) v(vinp) v(vinn) v(ready) i(Vdd) i(Vddb) i(Viref)
 
 *-------------------------------------------------------------------------------
@@ -90,7 +102,7 @@ Rinn   ib     vinn   200
 .control
 * In power-down the plates behind open switches float, the operating point fails at typ, and the
 * transient operating point sets the start state (the run's log says so).
-tran 0.1n 2.325u 0 0.1n
+tran 0.1n 2.325u 0 1n
 
 * held samples
 let ld = v(ldp) - v(topp) - v(ldn) + v(topn)

@@ -219,8 +219,13 @@ high (en set up before edge 1).
        equalised
    * - 5
      - hold falls: the first amplify phase after it begins
-   * - end of cycle 6
-     - the first correct output (wake 682 to 807 ns from en, section 7)
+   * - 5 + 58.4 ns
+     - the first correct output, at the end of the first amplify phase, in cycle 6 when the cycle in
+       which en rises is cycle 1 (wake 682 ns from en, with en 1 ns after the edge before edge 1;
+       section 7)
+   * - 6 + 58.4 ns
+     - the first correct output for the start states that need one more sample, in cycle 7 (wake
+       807 ns)
    * - 8
      - ready rises
 

@@ -108,13 +108,16 @@ the drawing.
      - The boost never fires where the NMOS-only o1cs refresh does not conduct (slow_cold and
        three crossings)
      - high
-     - o1cs refreshed through two TGs (0.3/0.13 µm each side) on eq and eqb
-     - settle: o1cs_err_mv within 1 mV at every corner; the crossings run
+     - o1cs refreshed through two TGs (0.3/0.13 µm each side) on eq and eqb. Met on the
+       schematic only (o1cs 0.5 mV off the o1 common mode at the φ2 start). Open on the extracted
+       core, where o1cs sits 7.6 to 10.3 mV under it over the corners (CI run of 2de6557); R23,
+       the next round of the amplifier, takes it up
+     - settle: o1cs_err_mv, within 1 mV at every corner on the schematic; the crossings run
    * - R14
      - The boost comes after the slew it should speed up (3.9 ns against a 4.4 ns plain step)
      - high
      - Thesis regime: tail 40 µA, Cc 0.72 pF, plain slew 21 to 33 V/µs (CI run of 7a02da5); detector in weak
-       inversion on a shared 16 µA tail with a fast mirror, and a skewed gain stage. The
+       inversion on a shared tail (16 µA, 24 µA since the core was drawn) with a fast mirror, and a skewed gain stage. The
        five-times turn-on budget is still missed (boost on 2.2 to 5.2 ns against a plain 20 to 80 % step
        of about 6.5 to 9.3 ns)
      - project rows boost_ratio_p/n; settle prints boost_on_ns
@@ -167,16 +170,60 @@ the drawing.
 2 Drawn core
 ============
 
-layout/ota.py draws the ota from the kit's PCells in rows with a routing channel between each pair
-of rows, and these review points of a matched analog core are drawn into it:
+layout/ota.py draws the ota from the kit's PCells in nine rows with a routing channel between each
+pair of rows. Every device is placed in the same orientation, and every row is centred on one
+vertical centre line. Table 2 lists the rows from the bottom as the script places them; distances
+are between device centres in the drawing of a2f6e1b, which later commits leave unchanged.
+
+.. list-table:: Table 2. Rows of the drawn core
+   :header-rows: 1
+   :widths: 5 40 45
+
+   * - Row
+     - Devices
+     - Placement
+   * - 0
+     - Cc
+     - XCcp and XCcn either side of the centre line
+   * - 1
+     - sinks, NMOS cascodes, class-AB pull-downs, steering mirrors
+     - mirrored order, the sinks side by side at the centre
+   * - 2
+     - top sources, PMOS cascodes, class-AB pull-ups and their diodes, CMFB2's integrator outputs,
+       the PMOS of the equaliser and of the o1cs refresh, the o1cs tie, power-down switches
+     - mirrored order but for the equaliser and the o1cs tie at the centre; each diode beside its
+       pull-up; the top sources 24 µm apart with the o1cs devices and the equaliser between them
+   * - 3
+     - CMFB1, Cm1, Cs, the NMOS of the equaliser and of the o1cs refresh, the inverted copies,
+       power-down switches
+     - Cm1 and Cs either side of the equaliser; CMFB1 not mirrored (XMK1a XMK1b XMS1a on the left,
+       XMS1b XMR1a XMR1b on the right), so XMS1a sits 32 µm from its partner XMR1a with both Cs,
+       three switches and XMS1b between them
+   * - 4
+     - detector NMOS and tail, the gain stage's and inverter's NMOS
+     - M29 to M31 common-centroid (below)
+   * - 5
+     - dynamic sources, steering pair, detector mirror, Cb, the gain stage's and inverter's PMOS,
+       vsw restore, ramp and pull-up (all on vddb)
+     - the dynamic sources and the steering pair in mirrored order either side of the mirror, Cb
+       and the gain stage; Cb right of the centre line
+   * - 6
+     - input pair and tail, CMFB1's diode, CMFB2's diode and its copies, the integrator's load,
+       the PMOS of the enable inverter and bias switches
+     - the input pair common-centroid (below), its centre 4 µm right of the centre line
+   * - 7
+     - CMFB2's pairs, tails and fixed sinks, the NMOS of the enable inverter and bias switches
+     - each CMFB2 pair side by side; not mirrored
+   * - 8
+     - CMFB2's resistors and C3
+     - mirrored order, C3 on the centre line
+
+These review points of a matched analog core are drawn into it:
 
 - the input pair common-centroid, ABBA twice in quarters of each device with the tail's two halves
   at the centre and a dummy at each end; no other net's lane crosses the pair;
 - M29, M30 and M31 common-centroid in halves (M30 M29 M31 M31 M29 M30) with dummies at both ends
   and the detector's tail in halves either side;
-- the sinks, the top sources, the CMFB pairs and the class-AB mirror pairs placed side by side in
-  one orientation, each row mirrored about one centre line, Cc, Cm1, Cs and the sense resistors
-  either side of it and Cb and C3 on it;
 - substrate ties along every NMOS row and well ties along every PMOS row, and a ring of substrate
   ties around the core;
 - the wiring of the detector's nets kept in one channel, and each MIM's bottom plate on its driven

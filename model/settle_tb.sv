@@ -11,7 +11,7 @@ module settle_tb;
     localparam real FULL_SCALE = 0.15;
     localparam real READ2      = 373.7;      // before the next stage's early phase falls
     localparam real READ3      = 498.7;
-    localparam real WAVE_FROM  = 430.0;
+    localparam real WAVE_FROM  = 180.0;      // from before the second sample's amplify phase
     localparam real WAVE_TO    = 500.0;
 
     real  vinp, vinn, vcm, outp, outn;

@@ -52,6 +52,20 @@ Xld    outp outn ldp ldn topp topn ph2n ph2l vcm vdd 0 nextstage
 *-------------------------------------------------------------------------------
 * Probes
 *-------------------------------------------------------------------------------
+* The runs step up to 1 ns. This source, connected to nothing, puts a corner every 100 ps
+* around each instant that a figure is read at (191.7, 248.7, 260, 290, 331.7, 373.7, 456.7 and
+* 498.7 ns), so the step stays at or under 100 ps there.
+Vguard    guard         0           pwl(0 0
++ 191.2n 0 191.3n 0 191.4n 0 191.5n 0 191.6n 0 191.7n 0 191.8n 0 191.9n 0 192.0n 0 192.1n 0
++ 192.2n 0 248.2n 0 248.3n 0 248.4n 0 248.5n 0 248.6n 0 248.7n 0 248.8n 0 248.9n 0 249.0n 0
++ 249.1n 0 249.2n 0 259.5n 0 259.6n 0 259.7n 0 259.8n 0 259.9n 0 260.0n 0 260.1n 0 260.2n 0
++ 260.3n 0 260.4n 0 260.5n 0 289.5n 0 289.6n 0 289.7n 0 289.8n 0 289.9n 0 290.0n 0 290.1n 0
++ 290.2n 0 290.3n 0 290.4n 0 290.5n 0 331.2n 0 331.3n 0 331.4n 0 331.5n 0 331.6n 0 331.7n 0
++ 331.8n 0 331.9n 0 332.0n 0 332.1n 0 332.2n 0 373.2n 0 373.3n 0 373.4n 0 373.5n 0 373.6n 0
++ 373.7n 0 373.8n 0 373.9n 0 374.0n 0 374.1n 0 374.2n 0 456.2n 0 456.3n 0 456.4n 0 456.5n 0
++ 456.6n 0 456.7n 0 456.8n 0 456.9n 0 457.0n 0 457.1n 0 457.2n 0 498.2n 0 498.3n 0 498.4n 0
++ 498.5n 0 498.6n 0 498.7n 0 498.8n 0 498.9n 0 499.0n 0 499.1n 0 499.2n 0)
+
 * vsw held at vddb in the plain run by a kit switch, off in the others
 XMplain   xst.xota.vsw  gate_plain  vddb  vddb  sg13_lv_pmos  w=2u  l=0.13u
 Vplain    gate_plain    0           {vdd*(1 - plain)}
@@ -76,7 +90,7 @@ option numdgt=9
 * plain: vsw held at vddb, two samples
 alterparam plain=1
 reset
-tran 0.1n 250n 0 0.1n
+tran 0.1n 250n 0 1n
 let vd    = v(outp) - v(outn)
 let boost = abs(@n.xmw1.nsg13_lv_pmos[ids])
 wrdata step_plain.txt vd boost
@@ -85,16 +99,16 @@ wrdata step_plain.txt vd boost
 alterparam plain=0
 alterparam full_scale=0
 reset
-tran 0.1n 250n 0 0.1n
+tran 0.1n 250n 0 1n
 let vd    = v(outp) - v(outn)
 let boost = abs(@n.xmw1.nsg13_lv_pmos[ids])
 wrdata step_offset.txt vd boost
 
 * settle: the settle bench's four samples; the second gives the boosted slew, the third and
-* fourth the end-of-phase errors that the model is held to
+* fourth the end-of-phase errors and settling envelopes that the model is held to
 alterparam full_scale=0.15
 reset
-tran 0.1n 502n 0 0.1n
+tran 0.1n 502n 0 1n
 let vd    = v(outp) - v(outn)
 let boost = abs(@n.xmw1.nsg13_lv_pmos[ids])
 wrdata step_settle.txt vd boost

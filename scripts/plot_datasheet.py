@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop_margin  # noqa: E402
 import returnmap  # noqa: E402
 import spectrum  # noqa: E402
 from wrdata import read_rows  # noqa: E402
@@ -23,7 +24,6 @@ DPI     = 100
 LABEL   = "plot_datasheet"
 
 # loop bench: file, printed margin, legend, colour
-LOOP_HEADER = ("frequency", "lg_db", "lg_ph")
 LOOPS       = (
     ("loop_dm.txt",       "pm_diff_deg",       "differential",           "C0"),
     ("loop_dm_boost.txt", "pm_diff_boost_deg", "differential, boost on", "C3"),
@@ -145,77 +145,52 @@ def finish(plt, figure, caption, out):
 # ------------------------------------------------------------------------------
 # Loop gain
 # ------------------------------------------------------------------------------
-def wrap(phase):
-    """Phase in degrees to (-180, 180], as the loop bench's wrap()."""
-    return phase - 360 * np.ceil((phase - 180) / 360)
-
-
-def unjoined(phase):
-    """The phase with a gap where it wraps, so that no line crosses the panel."""
-    phase = phase.copy()
-    phase[1:][np.abs(np.diff(phase)) > 180] = np.nan
-    return phase
-
-
 def read_loop(path):
-    """(frequency, dB, wrapped degrees) of one loop's wrdata file, checked."""
-    data = checked(read_rows(path, PlotError, LABEL, 3, header=LOOP_HEADER), path)
-    if np.any(data[:, 0] <= 0):
-        raise PlotError(f"{LABEL}: {path.name}: frequency not positive")
-    if np.any(np.abs(data[:, 2]) > 180 + 1e-6):
-        raise PlotError(f"{LABEL}: {path.name}: phase outside -180..180 deg (not wrapped)")
-    return data[:, 0], data[:, 1], data[:, 2]
-
-
-def crossover(frequency, gain_db, phase):
-    """(crossover Hz, phase there, phase margin) at the first fall through 0 dB, as the bench's meas."""
-    magnitude = 10 ** (gain_db / 20)
-    falls = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
-    if not len(falls):
-        raise PlotError("the loop gain never falls through 0 dB")
-    i = falls[0]
-    share = (1 - magnitude[i]) / (magnitude[i + 1] - magnitude[i])
-    fc = frequency[i] + share * (frequency[i + 1] - frequency[i])
-    # the wrapped phase may jump by 360 deg between the two points
-    p0 = phase[i]
-    p1 = phase[i + 1] + 360 * round((phase[i] - phase[i + 1]) / 360)
-    at = float(wrap(p0 + share * (p1 - p0)))
-    return fc, at, 180 + at
+    """(frequency, dB, continuous degrees) of one loop's wrdata file, checked."""
+    try:
+        return loop_margin.read_loop(path)
+    except loop_margin.MarginError as error:
+        raise PlotError(str(error)) from None
 
 
 def plot_loop(folder, corner, out, revision_text):
     path = run_dir(folder, "loop", corner)
-    log = path / "run.log"
+    log = path / "post.log"
     printed = figures(log)
     loops = []
     for name, margin, label, colour in LOOPS:
         frequency, gain_db, phase = read_loop(path / name)
-        try:
-            fc, at, pm = crossover(frequency, gain_db, phase)
-        except PlotError as error:
-            raise PlotError(f"{LABEL}: {name}: {error}") from None
+        found = loop_margin.analyse(frequency, gain_db, phase)
+        pm = found["margin_deg"]
         bench = figure_of(log, printed, margin)
         if abs(pm - bench) > PM_AGREE:
             raise PlotError(f"{LABEL}: {name}: phase margin {pm:.2f} deg, the bench printed "
                             f"{margin} = {bench:.2f}")
-        loops.append((frequency, gain_db, phase, fc, at, pm, label, colour))
+        # phase less its negative-feedback branch, not wrapped
+        loops.append((frequency, gain_db, phase - found["branch_deg"], found["fc_hz"],
+                      found["crossover_phase_deg"] - found["branch_deg"], pm, label, colour))
     caption = f"loop bench, {corner}, {netlist_source(path)}, {revision_text}"
 
     plt = pyplot()
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=FIGSIZE)
     for frequency, gain_db, phase, fc, at, pm, label, colour in loops:
+        where = f"at {fc / 1e6:.0f} MHz" if fc else "no crossover"
         top.semilogx(frequency, gain_db, color=colour, linewidth=1,
-                     label=f"{label}: PM {pm:.1f}\u00b0 at {fc / 1e6:.0f} MHz")
-        bottom.semilogx(frequency, unjoined(phase), color=colour, linewidth=1)
-        top.plot(fc, 0, "o", color=colour, markersize=3)
-        bottom.plot(fc, at, "o", color=colour, markersize=3)
+                     label=f"{label}: PM {pm:.1f}\u00b0 {where}")
+        bottom.semilogx(frequency, phase, color=colour, linewidth=1)
+        if fc:
+            top.plot(fc, 0, "o", color=colour, markersize=3)
+            bottom.plot(fc, at, "o", color=colour, markersize=3)
+    low = min(90 * np.floor(loop[2].min() / 90) for loop in loops)
+    high = max(90 * np.ceil(loop[2].max() / 90) for loop in loops)
     top.axhline(0, color="0.5", linewidth=0.6)
+    bottom.axhline(-180, color="0.5", linewidth=0.6)
     top.set_ylabel("loop gain (dB)")
     top.set_title(f"Loop gains in the amplify phase, {corner}")
     top.legend(loc="lower left")
     bottom.set_ylabel("phase (deg)")
-    bottom.set_yticks((-180, -90, 0, 90, 180))
-    bottom.set_ylim(-185, 185)
+    bottom.set_yticks(np.arange(low, high + 1, 90))
+    bottom.set_ylim(low - 10, high + 10)
     bottom.set_xlabel("frequency (Hz)")
     bottom.set_xlim(loops[0][0][0], loops[0][0][-1])
     for axis in (top, bottom):

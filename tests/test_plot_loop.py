@@ -11,7 +11,7 @@ import pytest
 
 SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "plot_datasheet.py"
 sys.path.insert(0, str(SCRIPT.parent))
-import plot_datasheet as sheet  # noqa: E402
+import loop_margin as loop_margin  # noqa: E402
 
 CELLS  = "* The cells of bench loop\n* ota, extracted by Magic\n.subckt ota inp inn\n.ends ota\n"
 HEADER = " frequency         lg_db             lg_ph\n"
@@ -22,17 +22,20 @@ LOOPS = {
     "loop_cm1.txt":      ("pm_cm1_deg",        85.0, 158),
     "loop_cm2.txt":      ("pm_cm2_deg",        62.4, 140),
 }
+POST = "loop_margin: dm: 61.19 dB and 7.29 deg at 1000 Hz, crossover 41.56 MHz at -106.56 deg\n"
 
 
 # ------------------------------------------------------------------------------
 # Synthetic runs
 # ------------------------------------------------------------------------------
-def loop_rows(margin, index):
-    """A -20 dB/decade loop through 0 dB exactly at grid point index, with the given margin there."""
+def loop_rows(margin, index, turns=0):
+    """A -20 dB/decade loop through 0 dB exactly at grid point index, continuous phase, with the given
+    margin there; a pole at 100 Hz sets the phase at 1 kHz (-81.8 deg)."""
     frequency = 10 ** (np.arange(0, 181) / 20)
     crossing = frequency[index]
     gain_db = 20 * np.log10(crossing / frequency)
-    phase = sheet.wrap(-90 - (90 - margin) * frequency / crossing)
+    phase = (-90 * frequency / (frequency + 100) - (90 - margin) * frequency / crossing
+             - 90 * 100 / (crossing + 100) + 360 * turns)
     return frequency, gain_db, phase
 
 
@@ -41,15 +44,16 @@ def write_loop(path, frequency, gain_db, phase):
     path.write_text(HEADER + "\n".join(lines) + "\n")
 
 
-def make_folder(root, printed=None):
+def make_folder(root, printed=None, turns=0):
     path = root / "spec" / "loop" / "typ"
     path.mkdir(parents=True)
     (path / "cells.spice").write_text(CELLS)
     log = []
     for name, (figure, margin, index) in LOOPS.items():
-        write_loop(path / name, *loop_rows(margin, index))
-        log.append(f"{figure} = {(printed or {}).get(figure, margin):.10e}")
-    (path / "run.log").write_text("fc_dm               =  4.169707e+07\n" + "\n".join(log) + "\n")
+        write_loop(path / name, *loop_rows(margin, index, turns))
+        log.append(f"{figure} = {(printed or {}).get(figure, margin):.4f}")
+    (path / "run.log").write_text("a0_db               =  6.851780e+01\n")
+    (path / "post.log").write_text(POST + "\n".join(log) + "\n")
     return root
 
 
@@ -67,25 +71,13 @@ def png_size(path):
 # ------------------------------------------------------------------------------
 # Known answers
 # ------------------------------------------------------------------------------
-def test_margin_read_between_two_points():
-    # magnitude 1.5 then 0.5: halfway, at 2.5 MHz, phase -120 deg
-    fc, at, pm = sheet.crossover(np.array([1e6, 2e6, 3e6]), 20 * np.log10([2, 1.5, 0.5]),
-                                 np.array([-100.0, -110.0, -130.0]))
-    assert fc == pytest.approx(2.5e6) and at == pytest.approx(-120) and pm == pytest.approx(60)
-
-
-def test_margin_read_across_the_phase_wrap():
-    # -150 and 170 deg (that is -190): halfway -170 deg, a 10 deg margin
-    _, at, pm = sheet.crossover(np.array([1e6, 2e6]), 20 * np.log10([1.5, 0.5]), np.array([-150.0, 170.0]))
-    assert at == pytest.approx(-170) and pm == pytest.approx(10)
-
-
 @pytest.mark.parametrize("name", LOOPS)
-def test_margin_at_a_known_crossover(name):
+def test_synthetic_loop_has_its_margin(name):
     _, margin, index = LOOPS[name]
     frequency, gain_db, phase = loop_rows(margin, index)
-    fc, _, pm = sheet.crossover(frequency, gain_db, phase)
-    assert fc == frequency[index] and pm == pytest.approx(margin)
+    found = loop_margin.analyse(frequency, gain_db, phase)
+    assert found["fc_hz"] == pytest.approx(frequency[index])
+    assert found["margin_deg"] == pytest.approx(margin, abs=1e-6)
 
 
 def test_writes_png_with_its_caption(tmp_path):
@@ -104,6 +96,24 @@ def test_revision_read_from_git(tmp_path):
     assert "extracted ota, working tree)" in done.stdout or "extracted ota, commit " in done.stdout
 
 
+def test_continuous_phase_on_another_branch_plots(tmp_path):
+    done = run(make_folder(tmp_path / "run", turns=-1), tmp_path / "loop.png", "--revision", "x")
+    assert done.returncode == 0, done.stderr
+
+
+def replace_loop(folder, name, frequency, gain_db, phase):
+    write_loop(folder / "spec/loop/typ" / name, frequency, gain_db, phase)
+
+
+def test_failing_loop_plots_with_its_printed_figure(tmp_path):
+    folder = make_folder(tmp_path / "run", printed={"pm_cm1_deg": -180, "pm_cm2_deg": -98.18})
+    frequency, gain_db, phase = loop_rows(85.0, 158)
+    replace_loop(folder, "loop_cm1.txt", frequency, gain_db + 200, phase)
+    replace_loop(folder, "loop_cm2.txt", *loop_rows(62.4, 140, turns=0.5))
+    done = run(folder, tmp_path / "loop.png", "--revision", "x")
+    assert done.returncode == 0, done.stderr
+
+
 # ------------------------------------------------------------------------------
 # Failures
 # ------------------------------------------------------------------------------
@@ -115,11 +125,27 @@ def test_margin_unlike_the_bench_fails(tmp_path):
     assert not (tmp_path / "loop.png").exists()
 
 
+def test_wrapped_margin_unlike_the_bench_fails(tmp_path):
+    # a crossover past -180 deg: the bench's -5 against the 355 that a wrap would give
+    folder = make_folder(tmp_path / "run", printed={"pm_diff_deg": 355.0})
+    replace_loop(folder, "loop_dm.txt", *loop_rows(-5.0, 152))
+    done = run(folder, tmp_path / "loop.png", "--revision", "x")
+    assert done.returncode == 1
+    assert "loop_dm.txt: phase margin -5.00 deg, the bench printed pm_diff_deg = 355.00" in done.stderr
+
+
 def test_missing_file_fails(tmp_path):
     folder = make_folder(tmp_path / "run")
     (folder / "spec/loop/typ/loop_cm1.txt").unlink()
     done = run(folder, tmp_path / "loop.png", "--revision", "x")
     assert done.returncode == 1 and "loop_cm1.txt is missing" in done.stderr
+
+
+def test_missing_post_log_fails(tmp_path):
+    folder = make_folder(tmp_path / "run")
+    (folder / "spec/loop/typ/post.log").unlink()
+    done = run(folder, tmp_path / "loop.png", "--revision", "x")
+    assert done.returncode == 1 and "post.log is missing" in done.stderr
 
 
 def test_missing_run_fails(tmp_path):
@@ -140,21 +166,15 @@ def value_not_finite(lines):
     lines[40] = " ".join(words[:1] + ["nan"] + words[2:])
 
 
-def phase_not_wrapped(lines):
-    words = lines[40].split()
-    lines[40] = " ".join(words[:2] + ["-200.0"])
-
-
-def never_crosses(lines):
-    lines[1:] = [" ".join(line.split()[:1] + ["20.0"] + line.split()[2:]) for line in lines[1:]]
+def frequency_falls(lines):
+    lines[40], lines[41] = lines[41], lines[40]
 
 
 @pytest.mark.parametrize("damage, message", [
     (letter_in_number, "is not numeric"),
     (header_renamed, "header"),
     (value_not_finite, "non-finite"),
-    (phase_not_wrapped, "not wrapped"),
-    (never_crosses, "never falls through 0 dB"),
+    (frequency_falls, "not positive and rising"),
 ])
 def test_garbled_file_fails(tmp_path, damage, message):
     folder = make_folder(tmp_path / "run")
@@ -169,7 +189,7 @@ def test_garbled_file_fails(tmp_path, damage, message):
 
 def test_log_without_the_figure_fails(tmp_path):
     folder = make_folder(tmp_path / "run")
-    log = folder / "spec/loop/typ/run.log"
+    log = folder / "spec/loop/typ/post.log"
     log.write_text(log.read_text().replace("pm_cm1_deg", "pm_other"))
     done = run(folder, tmp_path / "loop.png", "--revision", "x")
     assert done.returncode == 1 and "prints no pm_cm1_deg" in done.stderr

@@ -36,7 +36,7 @@ Table 1. First stage and boost against the first cut.
 | Class-AB quiescent current per output | 150 µA | 75 µA | wider o1 window |
 | Dynamic sources | 1 × tail each | 1.5 × tail each (60 µA) | 2 × tail cost the boosted margin (52°) |
 | Folding sinks | 160 µA | 160 µA | 120 µA starved the slewing o1 swing at slow |
-| Detector | square law, grounded sources, 0.6/0.13 µm | weak inversion on a 16 µA shared tail, 8/0.5 µm | speed and a defined current |
+| Detector | square law, grounded sources, 0.6/0.13 µm | weak inversion on a 24 µA shared tail, 8/0.5 µm | speed with the drawn wiring, and a defined current |
 | Threshold mirror M32:M33 | 2.4 (2/1 and 4.8/1 µm) | 2.85 (2/0.5 and 5.7/0.5 µm) | mirror pole against mismatch |
 | o1cs refresh | NMOS only | transmission gates on eq and eqb | conducts at every corner |
 | End of the boost | slow pull-up, τ ≥ 100 ns | 8 µA from vbpl recharges Cb | ends the boost whatever the detector does |

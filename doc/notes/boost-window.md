@@ -71,7 +71,10 @@ this detector, each a `signoff sim ... settle --samples` run:
 
 The third stands: every other row under mismatch is met with it. A lower M moves the slow samples
 in and the tripped ones out, and a higher one the reverse; the threshold's sigma (about 6 mV) is
-wider than the room between them. The rows stay in signoff/pending with the third attempt's figures.
+wider than the room between them. The rows stood in signoff/pending with the third attempt's
+figures until the drawn core, whose detector tail went to 24 µA (doc/notes/layout-wiring.md): in the
+CI run of 2de6557 they are met in all eight samples at typ and fast (worst 2.67 for outp and 3.02
+for outn, typ sample 5), and they are no longer pending.
 
 ## 8. Offset sigma, a stretch row, moved the wrong way
 
