@@ -10,7 +10,8 @@ Design review
 ==========
 
 The plan was reviewed before any circuit (R1 to R12), the first cut and the revised boost plan
-after it (S1, S2, R13 to R21). Table 1 lists every finding with its failing case, its severity, the
+after it (S1, S2, R13 to R21), and the drawn core with its model, sequencer and datasheet, then the
+plan of the next rounds (R22 to R33). Table 1 lists every finding with its failing case, its severity, the
 fix or the reason for none, and the test or run that covers it. Severity is high where a binding
 row or the single-state proof fails, medium where a budget or a project row fails, and low where
 only a measurement is at risk. Figures in the table are from the schematic unless they say
@@ -158,7 +159,8 @@ the drawing.
    * - R20
      - The loop bench cannot run under mismatch
      - medium
-     - Low-pass servo below 1 Hz on the summing nodes; phases wrapped to ±180°
+     - Low-pass servo below 1 Hz on the summing nodes; the phases were wrapped to ±180°, which
+       R22 replaces
      - project rows pm_diff_mismatch, pm_cm1_mismatch, pm_cm2_mismatch (8 samples at fast)
    * - R21
      - A0 below its budget at the slow corners
@@ -166,6 +168,89 @@ the drawing.
      - Not met: 62.8 to 73.4 dB (CI run of 7a02da5). Folding sinks of 120 µA gave 70 to 79 dB but starved the slewing
        o1 swing at slow; the porting note states the cost
      - loop a0_db at every corner; the crossings run
+   * - R22
+     - The loop bench cannot fail on an unstable loop: 180° + wrap(crossover phase) prints 355° for
+       a margin of −5° and about 270° for a common-mode loop of the wrong sign
+     - high
+     - The margin is read from the continuous phase (cph), against the negative-feedback branch
+       of the phase at 1 kHz; a loop whose 1 kHz phase lies more than 90° from that branch
+       prints minus that distance, and a loop with no fall through 0 dB prints −180°
+       (scripts/loop_margin.py, the loop bench's post command).
+     - tests/test_loop_margin.py (known curves of +40° and −5°, a positive-feedback loop, no
+       crossover, garbled files); the planted fault cmfb1_sense_swapped (CMFB1's sense gates
+       exchanged, schematic and layout) fails pm_cm1 at every corner
+   * - R23
+     - The detector's reference is 9 mV off on the drawn core (o1cs 7.6 to 10.3 mV under the o1
+       common mode, CI run of 2de6557)
+     - high
+     - Open: the next round of the amplifier balances or shields o1cs's coupling to eq and eqb
+     - project row o1cs_err (≤ 1 mV at every corner), built with that round; settle prints
+       o1cs_err_mv today
+   * - R24
+     - "Correct output" in the wake row was 0.25 % of twice the input, static gain error included
+     - high
+     - A sample is correct within 0.1 % of 1.2 V of the same sample of a settled run and within
+       0.25 % of twice its input. 8 of the 36 runs moved from 682.4 to 807.4 ns; the worst is
+       unchanged at 807.4 ns (doc/notes/benches-cosim.md, section 3)
+     - wake prints wake_settled_err_pct and wake_gain_err_pct for each start; row wake
+   * - R25
+     - The model's agreement row cannot see its dynamics (Cc halved left delta_pct at 0.0035 %)
+     - high
+     - Replaced by R32's envelope, which a settling time to 0.1 % could not serve
+     - project row model_envelope; the fault cc_half_model
+   * - R26
+     - Matching claims that the drawing does not keep (CMFB1 not mirrored; o1p 91 fF against o1n
+       108 fF)
+     - medium
+     - Section 2 now states only what layout/ota.py draws. The paired wiring within 5 % and the
+       mirrored groups are open for the next round of the amplifier
+     - section 2 of this review; the paired-net capacitances printed by the layout check, built
+       with that round
+   * - R27
+     - The boost fires in every amplify phase, at any step, on the drawn core
+     - high
+     - Open: the next round of the amplifier (o1cs within 1 mV, a threshold that a settled output
+       never reaches)
+     - idle's peak dynamic current at zero input and its project row, and the step sweep (`make
+       steps`), built with that round
+   * - R28
+     - The hot and low-supply crossings sit on or past the margins (pm_diff_boost 40.1° at ff
+       1.32 V 85 C; A0 54.9 dB at ff 1.08 V 85 C)
+     - high
+     - Open: the next round raises A0 and the boosted margin at the hot corners; the row
+       pm_diff_boost_hot stands in signoff/pending
+     - the crossings run after that round; row pm_diff_boost_hot
+   * - R29
+     - The fold cannot shed its current into the boost, so dynamic sinks do not buy noise
+     - medium
+     - The dynamic-sink means is struck from the plan; the noise is to come from β²·gm1 and Cc in
+       the next round
+     - noise bench with its project row noise_total_uv, built with that round; budget_noise in
+       signoff/pending
+   * - R30
+     - The CI budget does not hold what the next steps add (16465 s of bench time)
+     - medium
+     - A 1 ns step away from the reads with 100 ps held around each read, and shorter plain and
+       forced runs, each recorded against a tenth of its row's room (doc/notes/ci-time.md).
+     - .ci/run prints every bench's time and the total; ci_time in signoff/pending
+   * - R31
+     - A later sample of the same run cannot show a state that persists
+     - high
+     - The wake's reference is a settled transient of the same stage in the same deck, 320 ns long;
+       the co-simulated sequencer is left out of it by an `.if`, since Icarus runs once in a process
+     - wake prints both errors of each sample and of the wake sample
+   * - R32
+     - A settling time to 0.1 % follows the phase margin in steps
+     - high
+     - The model bench compares the settling envelope, the largest error from 15 ns into φ2 to its
+       end, of the model and of the transistors, both polarities.
+     - project row model_envelope (≤ 12 dB) at every corner; cc_half_model fails it at every corner
+   * - R33
+     - Eight samples miss the threshold events (a boost that never fires in 1 of 30 samples)
+     - high
+     - Open: `make mismatch` with 30 samples and 3σ rows on the detector's rest and slewing margins
+       and on pm_cm2 at fast come with the next round of the amplifier
+     - `make mismatch` and the 3σ rows, built with that round
 
 2 Drawn core
 ============

@@ -21,7 +21,8 @@ A phase that has passed −180° while the gain is above 0 dB therefore gives a 
 crossover at −185° prints −5°, where the wrapped reading printed 355°). Turns of phase made while
 the gain is below 0 dB do not count, because they do not circle the −1 point. A crossover phase
 between 0 and +180° from the branch is read as its distance from +180°, so phase lead that brings
-the loop near −1 from the other side also fails.
+the loop near −1 from the other side also fails. A phase that rises past +180° above 0 dB is read
+one turn up (section 3).
 
 Table 1 gives the figures printed for loops that have no margin to read. Each prints a line
 `loop_margin: NAME: margin ... deg:` with the reason, and the run is not voided.
@@ -39,7 +40,9 @@ The bench's DC servo returns the output difference to the summing nodes through 
 high-pass corner near 150 Hz on the differential loop: its phase is about +86° at 10 Hz. At 1 kHz
 every loop is above that corner and below its dominant pole. Table 2 gives the 1 kHz phases of the
 corner runs of section 4. The common-mode loops sit within 1.4° of their branch, and the
-differential loops within 11°, far inside the 90° that marks a wrong-sign loop.
+differential loops within 11°, far inside the 90° that marks a wrong-sign loop. Under mismatch
+(8 samples at each corner) the common-mode loops stay within 4.1°, except cm1 in sample 6 at
+slow_cold, whose gain rises by 10 dB between 100 Hz and 1 kHz and reads +17.1° at 1 kHz.
 
 Table 2. Phase at 1 kHz (degrees), extracted ota.
 
@@ -77,10 +80,11 @@ Table 2. Phase at 1 kHz (degrees), extracted ota.
 ## 4 Figures
 
 Table 3 compares the margins of the present deck with those of the deck that wrapped the phase, at
-each corner. Both come from `signoff sim` of the loop bench, --samples 0, on the extracted ota of
-the working tree after 605d251; the present deck with its post script. The two differ by at most
-0.08°, from the interpolation (the wrapped deck's measure interpolated the magnitude linearly in
-frequency, which also set its crossovers about 0.3 % higher).
+each corner. Both come from `signoff sim` of the loop bench on the extracted ota of the working
+tree after 605d251, the wrapped deck with --samples 0 and the present deck with its post script and
+--samples 8. The two differ by at most 0.08°, from the interpolation (the wrapped deck's measure
+interpolated the magnitude linearly in frequency, which also set its crossovers about 0.3 %
+higher).
 
 Table 3. Phase margins (degrees), wrapped deck / present deck, and A0 (dB).
 
@@ -92,7 +96,11 @@ Table 3. Phase margins (degrees), wrapped deck / present deck, and A0 (dB).
 | pm_diff_boost_deg | 53.03 / 53.06 | 53.43 / 53.47 | 57.78 / 57.79 | 51.24 / 51.30 |
 | pm_cm1_boost_deg | 85.41 / 85.39 | 91.82 / 91.80 | 95.43 / 95.42 | 78.88 / 78.87 |
 | pm_cm2_boost_deg | 62.78 / 62.86 | 73.90 / 73.97 | 71.82 / 71.89 | 53.91 / 53.94 |
-| a0_db | 68.52 | 61.95 | 65.27 | 72.99 |
+| a0_db | 68.52 | 61.95 | 65.26 | 72.99 |
+
+In the 8 mismatch samples at fast, the rows' corner, the least margins are pm_diff 72.63° (sample
+6), pm_cm1 73.54° (sample 3, section 3) and pm_cm2 50.77° (sample 3), and the boosted ones
+pm_diff_boost 49.95° (sample 6), pm_cm1_boost 73.98° and pm_cm2_boost 51.81° (sample 3).
 
 The planted fault tests/faults/cmfb1_sense_swapped.patch swaps CMFB1's sense and reference gates,
 so the first-stage common-mode loop has the wrong sign. The o1 common mode then runs to a rail and
@@ -108,3 +116,14 @@ Table 4. The fault at the four corners.
 | slow | 8.8 | −180 | gain −96.4 dB at 1 kHz |
 | slow_cold | 6.1 | −180 | gain −108.0 dB at 1 kHz |
 | fast | 1221 | −179.94 | 1 kHz phase −180.06°, a wrong-sign loop |
+
+## 5 Little output common-mode loop gain at slow_cold
+
+- Seen: the cm2 loop's gain at 1 kHz is 29.1 dB at typ, 25.0 at slow and 32.1 at fast, but 11.0 dB
+  at slow_cold, flat from 10 Hz. Across the 8 samples at slow_cold it spreads from 2.3 to 30.8 dB,
+  and in sample 6 the boosted cm2 loop has −0.08 dB at 1 kHz, so it prints pm_cm2_boost_deg =
+  −180. The wrapped deck's measure would have found its crossover near 130 Hz at −0.5° and
+  printed a margin of about 180°. No row runs mismatch at slow_cold, so no row fails on it.
+- Cause: not found here. The flat gain points at CMFB2's integrator, which should carry the loop's
+  gain at low frequency, sitting near the end of its range at slow_cold.
+- Fix: none in the bench; it is a design item for CMFB2.
