@@ -198,8 +198,8 @@ foreach run $runs
 
   * waveforms
   * wrdata writes the plot's own time scale, so the cut record moves to a plot of its own, on
-  * period 3's time axis.
-  let first = floor(mean(time lt from - 11.7n)*length(time) + 0.5)
+  * period 3's time axis. It starts at the last time point before 430 ns (period 3).
+  let first = floor(mean(time lt from - 11.7n)*length(time) + 0.5) - 1
   let last  = floor(mean(time le to + 0.5n)*length(time) + 0.5) - 1
   set first = "$&first"
   set last  = "$&last"

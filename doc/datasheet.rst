@@ -202,7 +202,8 @@ start).
 =====================
 
 Table 5 gives the wake against the rising edges of clk, counted from the first edge that sees en
-high (en set up before edge 1).
+high (en set up before edge 1). An output is correct when the held sample lies within 0.1 % of
+1.2 V of the same sample of a settled run of the stage and within 0.25 % of twice its input.
 
 .. list-table:: Table 5. Wake sequence
    :header-rows: 1
@@ -232,7 +233,7 @@ high (en set up before edge 1).
 en low clears every flop of wake_seq asynchronously, with the clock running or stopped: bias_en,
 amp_en, hold and ready fall at once, every switch opens, the amplifier's sources turn off and iref
 is pulled to vdd. The power-down current is then 0.61 µA at fast and 85 C (row pd_current, CI run
-of 2de6557, extracted ota).
+of b889f96, extracted ota).
 
 7 Results
 =========
@@ -240,14 +241,15 @@ of 2de6557, extracted ota).
 7.1 Every row
 -------------
 
-Table 6 gives every row of the specification and of the project, from the CI run of 2de6557
-(`signoff run signoff/furrow-slew.toml` in `.ci/run` on a clean clone); the CI run of 7d107c6 gave
-every figure the same. Typical is the row's worst
+Table 6 gives every row of the specification and of the project, from the CI run of b889f96
+(`signoff run signoff/furrow-slew.toml` in `.ci/run` on a clean clone). Typical is the row's worst
 figure at the typ corner (over its samples or start states), Worst is over every corner and sample
 that the row holds. The source says what was simulated: the analog rows use the extracted ota with
 bias, tg, phdrv and the switched-capacitor network as schematics (signoff's own table calls them
-"met on the schematic" for that reason), model_agreement compares the real-number model with those
-transistors, and the seq rows are the sequencer's logic and flow.
+"met on the schematic" for that reason), model_agreement and model_envelope compare the real-number
+model with those transistors, and the seq rows are the sequencer's logic and flow. Each phase
+margin is read from the loop gain's continuous phase against the negative-feedback branch of its
+phase at 1 kHz, so an unstable loop prints a negative margin.
 
 .. include:: results_table.rst
 
@@ -257,13 +259,16 @@ transistors, and the seq rows are the sequencer's logic and flow.
 Four project rows and two stretch rows of the specification are missed, and stand in
 signoff/pending with their figures:
 
-- boost_ratio_p, 2.49 at slow, and boost_ratio_n, 2.35 at slow_cold, against 2.5: the boost's
+- boost_ratio_p, 2.50 at slow (2.497), and boost_ratio_n, 2.36 at slow_cold, against 2.5: the boost's
   speed-up over the plain slew on the extracted core (3.37 and 3.56 on the schematic). The wiring
   of o1p and o1n costs it; four layout attempts are recorded in doc/notes/layout-wiring.md.
-- pm_diff_boost, 51.2° at fast, 53.0° at typ and 53.4° at slow, against 55°, and pm_diff_boost_hot,
-  40.1° at ff 1.32 V 85 C, against 55°: the differential loop's margin with the dynamic sources
+- pm_diff_boost, 51.3° at fast, 53.1° at typ and 53.5° at slow, against 55°, and pm_diff_boost_hot,
+  40.2° at ff 1.32 V 85 C, against 55°: the differential loop's margin with the dynamic sources
   forced on. With the boost firing only for a few ns of a large step, the stage still settles
   within its row at every corner and under mismatch (settling ≤ 0.0142 %).
+- Outside CI, the output-stage common-mode loop has little gain at slow_cold (11 dB at 1 kHz, 2.3
+  to 30.8 dB over eight mismatch samples, none in sample 6 with the boost forced on), which no row
+  holds in CI (signoff/pending: cm2_gain_slow_cold).
 - offset_sigma, 4.98 mV against 3 mV, and sfdr_corners, 58.5 dBc at slow_cold against 62 dBc: stretch
   rows, which gate nothing.
 
@@ -275,13 +280,15 @@ mismatch, and noise (section 7.4).
 ---------
 
 Table 7 gives the model's parameters, taken at each corner by the model bench from its own
-transistor runs on the extracted ota (CI run of 2de6557). delta is the larger difference of the
+transistor runs on the extracted ota (CI run of b889f96). delta is the larger difference of the
 model's and the transistors' end-of-phase errors at −FS and +FS, in % of 1.2 V (row
-model_agreement, ≤ 0.05 %).
+model_agreement, ≤ 0.05 %). envelope is 20 log10 of the model's settling envelope over the
+transistors', the largest error from 15 ns into φ2 to its end, for the falling and the rising
+step (row model_envelope, within ±12 dB).
 
 .. list-table:: Table 7. Model parameters
    :header-rows: 1
-   :widths: 12 10 16 18 12 12 10
+   :widths: 12 10 14 16 10 10 10 14
 
    * - Corner
      - A0 (dB)
@@ -290,38 +297,46 @@ model_agreement, ≤ 0.05 %).
      - boost on (ns)
      - offset (mV)
      - delta (%)
+     - envelope (dB)
    * - typ
      - 68.5
-     - 41.7, 98.6
-     - 52.6, 202
+     - 41.6, 98.4
+     - 52.4, 202
      - 3.8
      - −0.021
      - 0.0049
+     - −4.4, −5.9
    * - slow
      - 61.9
-     - 30.5, 73.3
-     - 43.7, 119
+     - 30.4, 73.1
+     - 43.6, 119
      - 5.8
      - −0.005
-     - 0.0156
+     - 0.0161
+     - −3.2, −3.5
    * - slow_cold
      - 65.3
-     - 37.8, 89.8
-     - 43.1, 111
+     - 37.7, 89.7
+     - 43.0, 112
      - 5.0
-     - −0.046
+     - −0.045
      - 0.0163
+     - +8.4, +7.6
    * - fast
      - 73.0
-     - 55.9, 131
-     - 63.6, 266
+     - 55.8, 131
+     - 63.4, 266
      - 2.8
      - −0.024
      - 0.0027
+     - −7.6, −2.3
 
 The model has no static nonlinearity: it reads the static error low by up to 0.016 % at slow and
-slow_cold, where the transistors lose gain at the ends of the swing. Records too long for CI run on
-the model (doc/records.md, `make records` on the working tree after d299c28): a gain error of
+slow_cold, where the transistors lose gain at the ends of the swing. Its release level is its own
+error, in a run whose boost is never released, at the instant when the transistors' dynamic current
+last falls under 10 % of its peak. Records too long for CI run on
+the model with the parameters of the CI run of 2de6557 (doc/records.md, `make records` on the
+working tree after d299c28): a gain error of
 −0.087 % at typ and −0.188 % at slow over the full scale, an INL far below a 10-bit LSB, and a
 settling time to 0.1 % of a 1.2 V step of 19.9 ns boosted against 30.0 ns plain at typ (35.0
 against 41.3 ns at slow). Its 4096-point SFDR, 157.5 dBc at typ, shows only the settling residue:
@@ -372,26 +387,29 @@ not run this bench, since no row holds noise.
 The sequencer's bench (83 checks around the model) and its reset test (38 checks) in Icarus give no
 failure and no unknown output; the stock OpenROAD flow places and routes it in 32 cells with no
 violation, with 9.18 ns of setup slack (the 10 ns bound on the asynchronous inputs, at slow) and
-0.107 ns of hold slack (fast), both with a 5 % derate (CI run of 2de6557).
+0.107 ns of hold slack (fast), both with a 5 % derate (CI run of b889f96).
 
 8 Main curves
 =============
 
-Figures 2 to 6 come from `make plots` on a clean clone of commit d299c28: each bench's own run at
-typ with the ota extracted and the other blocks schematic, drawn by scripts/plot_boost.py and
-scripts/plot_datasheet.py (each plot's corner names its run).
+Each figure comes from its bench's own run at typ with the ota extracted and the other blocks
+schematic, drawn by scripts/plot_boost.py and scripts/plot_datasheet.py (each plot's corner names
+its run): Figures 3 and 5 from the CI run of b889f96, Figure 2 from `signoff sim` of the settle
+bench on the working tree after b889f96, and Figures 4 and 6 from `make plots` on a clean clone of
+commit d299c28.
 
 .. figure:: boost_slew.png
 
-   Figure 2. Settling of a full-scale step in the settle bench's fourth sample: the boosted run,
-   the plain run (vsw held at vddb) and the forced run (dynamic sources on throughout), with the
-   first stage's difference, the detector, vsw and the dynamic currents.
+   Figure 2. Settling of a full-scale step in the settle bench: the boosted run's fourth sample,
+   and the plain run (vsw held at vddb) and the forced run (dynamic sources on throughout), whose
+   second sample takes the same step and is drawn on the same time axis, with the first stage's
+   difference, the detector, vsw and the dynamic currents.
 
 .. figure:: loop_gain.png
 
-   Figure 3. Loop gain and phase in the amplify phase (Tian's method): the differential loop with
-   the boost off (73.4° at 42 MHz) and forced on (53.0° at 99 MHz), the first-stage common-mode
-   loop (85.0° at 84 MHz) and the output-stage common-mode loop (62.4° at 9.3 MHz).
+   Figure 3. Loop gain and continuous phase in the amplify phase (Tian's method): the differential
+   loop with the boost off (73.4° at 42 MHz) and forced on (53.1° at 98 MHz), the first-stage
+   common-mode loop (84.9° at 84 MHz) and the output-stage common-mode loop (62.4° at 9.3 MHz).
 
 .. figure:: sfdr_spectrum.png
 
@@ -403,7 +421,8 @@ scripts/plot_datasheet.py (each plot's corner names its run).
 
    Figure 5. Output difference from en's rise for the nine start states (power-down, and o1p, o1n
    and vsw forced to each combination of rails until hold falls), with the sequencer's outputs:
-   every start gives correct samples from the fifth, 682.4 ns after en.
+   starts 0 to 2, 7 and 8 give correct samples from the fifth, 682.4 ns after en, and starts 3 to 6
+   from the sixth, 807.4 ns after en (▼).
 
 .. figure:: return_map.png
 
@@ -416,7 +435,7 @@ scripts/plot_datasheet.py (each plot's corner names its run).
 The ota is drawn by layout/ota.py from the kit's PCells: 100.6 × 225.9 µm, 22721 µm² against a
 budget of 0.03 mm², DRC clean in the kit's KLayout decks (density and antenna rules not run), LVS
 matched (102 devices, 21 ports), 1275 fF of extracted wiring (`signoff run signoff/ota.toml`, CI
-run of 2de6557).
+run of b889f96).
 
 .. figure:: ota_layout.png
 

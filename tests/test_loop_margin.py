@@ -12,6 +12,7 @@ import pytest
 SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "loop_margin.py"
 sys.path.insert(0, str(SCRIPT.parent))
 import loop_margin  # noqa: E402
+from loop_damage import frequency_falls, header_renamed, letter_in_number, value_not_finite  # noqa: E402
 
 HEADER    = " frequency         lg_db             lg_ph\n"
 FREQUENCY = 10 ** np.arange(1, 10.001, 1 / 200)      # 10 Hz to 10 GHz, 200 points a decade
@@ -271,25 +272,8 @@ def test_missing_folder_fails(tmp_path):
     assert done.returncode == 1 and "is not a folder" in done.stderr
 
 
-def letter_in_number(lines):
-    lines[40] = lines[40].replace("e", "x", 1)
-
-
 def column_missing(lines):
     lines[40] = " ".join(lines[40].split()[:2])
-
-
-def header_renamed(lines):
-    lines[0] = lines[0].replace("lg_ph", "ph")
-
-
-def value_not_finite(lines):
-    words = lines[40].split()
-    lines[40] = " ".join(words[:1] + ["nan"] + words[2:])
-
-
-def frequency_falls(lines):
-    lines[40], lines[41] = lines[41], lines[40]
 
 
 def frequency_repeats(lines):

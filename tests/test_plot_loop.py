@@ -12,6 +12,7 @@ import pytest
 SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "plot_datasheet.py"
 sys.path.insert(0, str(SCRIPT.parent))
 import loop_margin as loop_margin  # noqa: E402
+from loop_damage import frequency_falls, header_renamed, letter_in_number, value_not_finite  # noqa: E402
 
 CELLS  = "* The cells of bench loop\n* ota, extracted by Magic\n.subckt ota inp inn\n.ends ota\n"
 HEADER = " frequency         lg_db             lg_ph\n"
@@ -151,23 +152,6 @@ def test_missing_post_log_fails(tmp_path):
 def test_missing_run_fails(tmp_path):
     done = run(make_folder(tmp_path / "run"), tmp_path / "loop.png", "--corner", "fast", "--revision", "x")
     assert done.returncode == 1 and "no fast run of bench loop" in done.stderr
-
-
-def letter_in_number(lines):
-    lines[40] = lines[40].replace("e", "x", 1)
-
-
-def header_renamed(lines):
-    lines[0] = lines[0].replace("lg_ph", "ph")
-
-
-def value_not_finite(lines):
-    words = lines[40].split()
-    lines[40] = " ".join(words[:1] + ["nan"] + words[2:])
-
-
-def frequency_falls(lines):
-    lines[40], lines[41] = lines[41], lines[40]
 
 
 @pytest.mark.parametrize("damage, message", [

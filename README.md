@@ -38,71 +38,86 @@ Table 1 gives every row of the specification and of the project. The ota is its 
 every analog figure (signoff/furrow-slew.toml gives it its layout key; capacitance extracted, no wire
 resistance); bias, tg, phdrv, the switched-capacitor network and the sequencer are schematic, which
 is why signoff's table calls the rows "met on the schematic". The figures come from the `signoff
-run signoff/furrow-slew.toml` that `.ci/run` made on a clean clone of commit 2de6557 (corners typ,
+run signoff/furrow-slew.toml` that `.ci/run` made on a clean clone of commit b889f96 (corners typ,
 slow, slow_cold and fast; fixed-seed mismatch where a row says so); its table is
 build/signoff/furrow-slew/spec/table.md. "Worst" is over the corners and samples the row holds, and
-"Range" spans them. The model row compares the model with the transistors; the seq_* rows are the
+"Range" spans them. The model rows compare the model with the transistors; the seq_* rows are the
 sequencer's logic and flow, which no analog corner bears on. Rows marked pending stand in
 signoff/pending with their figures, as do four budgets of the architecture with no row (A0, the
-boost's turn-on, the detector threshold's stack and noise).
+boost's turn-on, the detector threshold's stack and noise), the blocks not drawn yet and the rows
+of the amplifier's next round.
 
-Table 1. Rows of the specification and the project, CI run of 2de6557.
+The loop rows read each margin from the loop gain's continuous phase, against the negative-feedback
+branch of its phase at 1 kHz, so a loop past −180° prints a negative margin and a loop of the wrong
+sign prints about −180° (doc/notes/loop-margin.md). A wake sample is correct when it lies within
+0.1 % of 1.2 V of the same sample of a settled run of the same stage, in the same deck, and within
+0.25 % of twice its input (doc/notes/benches-cosim.md).
+
+Table 1. Rows of the specification and the project, CI run of b889f96.
 
 | Row (limit) | Bench | Range | Worst (where) | Status |
 |---|---|---|---|---|
-| transfer_typ: gain-of-two error (≤ 0.25 %) | transfer | 0.05237…0.05237% | 0.05237% (typ) | met |
-| transfer (≤ 0.25 %) | transfer | 0.03881…0.1107% | 0.1107% (slow) | met |
-| settling: error at the end of φ2 (≤ 0.1 %) | settle | 0.007958…0.00975% | 0.00975% (slow) | met |
-| wake: nine start states (≤ 1000 ns) | wake | 682.4…807.4ns | 807.4ns (slow start=2) | met |
-| pm_diff (≥ 55°) | loop | 72.28…73.9° | 72.28° (slow) | met |
-| pm_cm1 (≥ 50°) | loop | 78.4…96.31° | 78.4° (fast) | met |
-| pm_cm2 (≥ 50°) | loop | 53.34…73.79° | 53.34° (fast) | met |
-| boost_iq (≤ 5 %) | idle | 3.412…4.373% | 4.373% (fast) | met |
+| transfer_typ: gain-of-two error (≤ 0.25 %) | transfer | 0.05232…0.05232% | 0.05232% (typ) | met |
+| transfer (≤ 0.25 %) | transfer | 0.03882…0.1106% | 0.1106% (slow) | met |
+| settling: error at the end of φ2 (≤ 0.1 %) | settle | 0.008025…0.009683% | 0.009683% (slow) | met |
+| wake: nine start states (≤ 1000 ns) | wake | 682.4…807.4ns | 807.4ns (typ start=3) | met |
+| pm_diff (≥ 55°) | loop | 72.30…73.92° | 72.30° (slow) | met |
+| pm_cm1 (≥ 50°) | loop | 78.38…96.31° | 78.38° (fast) | met |
+| pm_cm2 (≥ 50°) | loop | 53.40…73.85° | 53.40° (fast) | met |
+| boost_iq (≤ 5 %) | idle | 3.412…4.374% | 4.374% (fast) | met |
 | sfdr, typ (≥ 62 dBc) | sfdr | 73.83…73.83 dBc | 73.83 dBc (typ) | met |
 | pd_current, fast 85 C (≤ 2 µA) | pd | 0.6129…0.6129 µA | 0.6129 µA (fast temp=85) | met |
-| active_power, typ (≤ 2.6 mW) | transfer | 0.799…0.799 mW | 0.799 mW (typ) | met |
+| active_power, typ (≤ 2.6 mW) | transfer | 0.7990…0.7990 mW | 0.7990 mW (typ) | met |
 | single_state (= 1) | returnmap | 1…1 | 1 (typ) | met |
 | offset_sigma, stretch (≤ 3 mV) | offset | 4.984…4.984 mV | 4.984 mV (typ, sigma of 30 samples) | **missed** (stretch) |
 | sfdr_corners, stretch (≥ 62 dBc) | sfdr | 58.46…82.81 dBc | 58.46 dBc (slow_cold) | **missed** (stretch) |
-| boost_ratio_p, project (≥ 2.5) | settle | 2.493…3.306 | 2.493 (slow) | **missed**, pending |
-| boost_ratio_n, project (≥ 2.5) | settle | 2.353…4.297 | 2.353 (slow_cold) | **missed**, pending |
-| boost_off, project (≤ 20 ns) | settle | 11.61…15.04ns | 15.04ns (slow) | met |
-| pm_diff_boost, project (≥ 55°) | loop | 51.24…57.77° | 51.24° (fast) | **missed**, pending |
-| pm_cm1_boost, project (≥ 50°) | loop | 78.88…95.43° | 78.88° (fast) | met |
-| pm_cm2_boost, project (≥ 50°) | loop | 53.91…73.9° | 53.91° (fast) | met |
-| pm_diff_boost_hot, project (≥ 55°) | loop | 40.15…41.42° | 40.15° (fast temp=85 vdd=1.32) | **missed**, pending |
-| boost_iq_mismatch, 20 samples (≤ 5 %) | idle | 2.97…4.329% | 4.329% (typ sample 6) | met |
-| settling_mismatch, 8 samples (≤ 0.1 %) | settle | 0.003917…0.01415% | 0.01415% (fast sample 2) | met |
-| boost_ratio_p_mismatch, 8 samples (≥ 2.5) | settle | 2.672…3.659 | 2.672 (typ sample 5) | met |
-| boost_ratio_n_mismatch, 8 samples (≥ 2.5) | settle | 3.018…4.379 | 3.018 (typ sample 5) | met |
-| boost_off_mismatch, 8 samples (≤ 20 ns) | settle | 11.28…13.84ns | 13.84ns (typ sample 7) | met |
-| pm_diff_mismatch, 8 samples (≥ 55°) | loop | 72.63…75.6° | 72.63° (fast sample 6) | met |
-| pm_cm1_mismatch, 8 samples (≥ 50°) | loop | 73.56…84.07° | 73.56° (fast sample 3) | met |
-| pm_cm2_mismatch, 8 samples (≥ 50°) | loop | 50.68…69.49° | 50.68° (fast sample 3) | met |
-| model_agreement: model against transistors (≤ 0.05 %) | model | 0.002687…0.01635% | 0.01635% (slow_cold) | met |
+| boost_ratio_p, project (≥ 2.5) | settle | 2.497…3.319 | 2.497 (slow) | **missed**, pending |
+| boost_ratio_n, project (≥ 2.5) | settle | 2.357…4.320 | 2.357 (slow_cold) | **missed**, pending |
+| boost_off, project (≤ 20 ns) | settle | 11.19…15.02ns | 15.02ns (slow) | met |
+| pm_diff_boost, project (≥ 55°) | loop | 51.30…57.79° | 51.30° (fast) | **missed**, pending |
+| pm_cm1_boost, project (≥ 50°) | loop | 78.87…95.42° | 78.87° (fast) | met |
+| pm_cm2_boost, project (≥ 50°) | loop | 53.94…73.97° | 53.94° (fast) | met |
+| pm_diff_boost_hot, project (≥ 55°) | loop | 40.23…41.50° | 40.23° (fast temp=85 vdd=1.32) | **missed**, pending |
+| boost_iq_mismatch, 20 samples (≤ 5 %) | idle | 2.970…4.334% | 4.334% (typ sample 6) | met |
+| settling_mismatch, 8 samples (≤ 0.1 %) | settle | 0.003917…0.01414% | 0.01414% (fast sample 2) | met |
+| boost_ratio_p_mismatch, 8 samples (≥ 2.5) | settle | 2.679…3.669 | 2.679 (typ sample 5) | met |
+| boost_ratio_n_mismatch, 8 samples (≥ 2.5) | settle | 3.027…4.406 | 3.027 (typ sample 5) | met |
+| boost_off_mismatch, 8 samples (≤ 20 ns) | settle | 10.86…13.66ns | 13.66ns (typ sample 5) | met |
+| pm_diff_mismatch, 8 samples (≥ 55°) | loop | 72.63…75.60° | 72.63° (fast sample 6) | met |
+| pm_cm1_mismatch, 8 samples (≥ 50°) | loop | 73.54…84.07° | 73.54° (fast sample 3) | met |
+| pm_cm2_mismatch, 8 samples (≥ 50°) | loop | 50.77…69.58° | 50.77° (fast sample 3) | met |
+| model_agreement: model against transistors (≤ 0.05 %) | model | 0.002674…0.01630% | 0.01630% (slow_cold) | met |
+| model_envelope, project: settling envelope, model against transistors (≤ 12 dB) | model | 3.511…8.363 dB | 8.363 dB (slow_cold) | met |
 | seq_bench: failures (= 0) | seqtb | 0 | 0 | met |
 | seq_reset: unknown outputs (= 0) | seqtb | 0 | 0 | met |
 | seq_setup_slack, slow and fast, 5 % derate (≥ 0 ns) | flow | 9.182 ns | 9.182 ns | met |
 | seq_hold_slack, slow and fast, 5 % derate (≥ 0 ns) | flow | 0.1069 ns | 0.1069 ns | met |
 | seq_route: violations (= 0) | flow | 0 | 0 | met |
 
-The drawn core's own configuration, signoff/ota.toml (CI run of a331c56; the CI run of 2de6557
-gave the same) ended SIGNOFF PASS: drc no violation in the
-kit's KLayout decks (density not run, antenna rules not run), lvs 102 devices and 21 ports match,
-pex 1275 fF of wiring, settling 0.0080 to 0.0098 % at the four corners (worst 0.00975 % at slow),
-and the planted layout fault (tests/faults/cap_plates_swapped.patch) caught by lvs.
+The drawn core's own configuration, signoff/ota.toml, ended SIGNOFF PASS in the same CI run: drc no
+violation in the kit's KLayout decks (density not run, antenna rules not run), lvs 102 devices and
+21 ports match, pex 1275 fF of wiring, settling at the four corners (worst 0.00968 % at slow), and
+the planted layout fault (tests/faults/cap_plates_swapped.patch) caught by lvs.
 
 Other figures from the same run (typ unless named): settle boost on 3.8 ns into φ2 (5.8 at slow,
 2.8 at fast), o1cs 9.0 mV under the o1 common mode at the φ2 start (7.6 to 10.3 mV over the
-corners; 0.5 mV on the schematic), settling error 0.0089 % (0.0032 % on the schematic). The
-extracted wiring of the main nets (pex of signoff/ota.toml on the drawing of a331c56): o1p 91 fF, o1n 108 fF, o1cs 46 fF,
-xp 21 fF, xn 29 fF, det 16 fF, vsw 38 fF; what it cost and how it was kept down is in
-doc/notes/layout-wiring.md. The datasheet's curves (doc/*.png) come from `make plots` on a clean
-clone of d299c28, each bench at typ with the ota extracted. CI time: 2596 s (43 minutes) on 8 cores
-for the whole of .ci/run on a clean clone of 7d107c6, 16465 s of bench run time, both
-configurations (signoff/pending: ci_time); that run ended SIGNOFF OPEN for furrow-slew, with its
-three planted faults caught, and SIGNOFF PASS for ota, and gave every row of Table 1 the same
-figures as the run of 2de6557.
+corners; 0.5 mV on the schematic), settling error 0.0089 %. The extracted wiring of the main nets
+(pex of signoff/ota.toml on the drawing of a331c56): o1p 91 fF, o1n 108 fF, o1cs 46 fF, xp 21 fF,
+xn 29 fF, det 16 fF, vsw 38 fF; what it cost and how it was kept down is in
+doc/notes/layout-wiring.md. Of the datasheet's curves, the loop gains and the wake come from the
+same CI run at typ, the boost's slew from a settle run at typ on the working tree after b889f96,
+and the spectrum and the return maps from `make plots` on a clean clone of d299c28; the ota is
+extracted in each.
+
+CI time: 1955 s (33 minutes) on 8 cores for the whole of .ci/run on a clean clone of b889f96, with
+11456 s of bench run time over both configurations (wake 4205 s, sfdr 2012 s, settle 1986 s and
+361 s, transfer 848 s, idle 750 s, loop 504 s, model 416 s) and 394 s for the five planted faults
+of furrow-slew, all caught. The run of 7d107c6 took 2596 s with 16465 s of bench run time. Each
+bench now steps up to 1 ns away from its reads, with 100 ps held around every read, and the plain
+and forced settle runs stop after their first full-scale step; each change is recorded against a
+tenth of its row's room in doc/notes/ci-time.md. The 30 minutes that the specification aims at and
+the 8000 s of bench run time that the architecture's CI budget sets are not met (signoff/pending:
+ci_time).
 
 ## 3 Sign-off and set-up
 
@@ -146,20 +161,26 @@ vss, or the difference held at zero). The command bench `model` (scripts/model_b
 every parameter at each corner from its own transistor runs on the extracted core: the loop bench's
 deck for A0 and both crossovers, a plain and an offset run, and the settle sequence, whose second
 sample gives the boosted slew and the boost's timing and whose third and fourth give the
-end-of-phase errors that the model is held to (doc/notes/model.md). Table 2 gives the parameters
-of the CI run of 2de6557.
+end-of-phase errors that the model is held to (doc/notes/model.md). The model's release level is
+its own error, in a run whose boost is never released, at the instant when the transistors'
+dynamic current last falls under 10 % of its peak. Besides the end-of-phase agreement
+(model_agreement), the bench holds the settling envelope of the model against that of the
+transistors, the largest error from 15 ns into φ2 to the end of φ2 in both polarities, within
+±12 dB (project row model_envelope), because a settling time to 0.1 % jumps by nanoseconds as the
+loop's margin moves by a degree. Table 2 gives the parameters of the CI run of b889f96.
 
-| Corner | A0 (dB) | fc / boosted (MHz) | slew plain / boosted (V/µs) | boost on (ns) | offset (mV) | delta (%) |
-|---|---|---|---|---|---|---|
-| typ | 68.5 | 41.7 / 98.6 | 52.6 / 202 | 3.8 | −0.021 | 0.0049 |
-| slow | 61.9 | 30.5 / 73.3 | 43.7 / 119 | 5.8 | −0.005 | 0.0156 |
-| slow_cold | 65.3 | 37.8 / 89.8 | 43.1 / 111 | 5.0 | −0.046 | 0.0163 |
-| fast | 73.0 | 55.9 / 131 | 63.6 / 266 | 2.8 | −0.024 | 0.0027 |
+| Corner | A0 (dB) | fc / boosted (MHz) | slew plain / boosted (V/µs) | boost on (ns) | offset (mV) | delta (%) | envelope (dB) |
+|---|---|---|---|---|---|---|---|
+| typ | 68.5 | 41.6 / 98.4 | 52.4 / 202 | 3.8 | −0.021 | 0.0049 | −4.4 / −5.9 |
+| slow | 61.9 | 30.4 / 73.1 | 43.6 / 119 | 5.8 | −0.005 | 0.0161 | −3.2 / −3.5 |
+| slow_cold | 65.3 | 37.7 / 89.7 | 43.0 / 112 | 5.0 | −0.045 | 0.0163 | +8.4 / +7.6 |
+| fast | 73.0 | 55.8 / 131 | 63.4 / 266 | 2.8 | −0.024 | 0.0027 | −7.6 / −2.3 |
 
-The model reads the static error low by up to 0.016 % of 1.2 V at slow and slow_cold, where the
-transistors lose gain at the ends of the output swing; its settling time (information only) is 2 to
-5 ns longer than the transistors' (19.7 against 17.7 ns at typ). The slew figures here are of the
-output difference; the rows boost_ratio_p and _n take each output alone.
+The envelope columns are 20 log10 of the model's envelope over the transistors' for the falling
+and the rising step. The model reads the static error low by up to 0.016 % of 1.2 V at slow and
+slow_cold, where the transistors lose gain at the ends of the output swing; its settling time
+(information only) is 19.5 against 17.6 ns at typ and 12.0 against 14.1 ns at fast. The slew
+figures here are of the output difference; the rows boost_ratio_p and _n take each output alone.
 
 The sequencer's bench benches/seqtb.sv (83 checks, Icarus) runs rtl/wake_seq.sv around the model:
 en rising 1 ns after and 1 and 2 ns before a clock edge, en falling with the clock running and
@@ -168,15 +189,19 @@ before the wake allows it and right, within 2 mV of twice the input, from the ei
 samples of both signs. benches/reset_tb.sv (38 checks) counts outputs that are x or z after reset.
 flow/run_flow.py takes wake_seq through the kit's stock OpenROAD flow (CORNERS slow fast with the
 kit's Liberty, a 5 % derate in the SDC, the clock-tree and track settings of `signoff help
-closing`): 32 cells (8 flops) and fill on a 141 × 147 µm die, in 47 s in the CI run of 2de6557.
+closing`): 32 cells (8 flops) and fill on a 141 × 147 µm die, in 43 s in the CI run of b889f96.
 There its worst setup slack, 9.18 ns at slow, is the 10 ns bound on en's and rst_n's paths to the
 clears; the clock group's is 61.4 ns against the outputs' half-period constraint. Its hold slack,
 0.107 ns at fast, sits just above the flow's repair margin of 0.1 ns.
 
-The planted faults were each caught in the CI run of 2de6557: tests/faults/cc_half.patch (Cc at
-half its area, schematic and layout) fails pm_diff at 52.3° at fast; on the patched tree, outside
-CI, the model bench at typ printed fc_mhz 69.2 MHz against 41.7 (doc/notes/model.md, section 4).
-tests/faults/hold_released_early.patch (hold released at edge 4) fails seq_bench with 9 failures.
+The planted faults were each caught in the CI run of b889f96: tests/faults/cc_half.patch (Cc at
+half its area, schematic and layout) fails pm_diff at 52.3° at fast and, as its second entry
+cc_half_model, model_envelope at every corner (24.1 to 59.4 dB: the transistors ring where the
+one-pole model does not). tests/faults/cmfb1_sense_swapped.patch (CMFB1's sense and reference gates
+exchanged, so the first-stage common-mode loop has the wrong sign) fails pm_cm1 at every corner
+(−180°). tests/faults/boost_loop_unbroken.patch (Cb shorted) fails boost_off (58.1 ns at
+slow_cold), and tests/faults/hold_released_early.patch (hold released at edge 4) fails seq_bench
+with 9 failures.
 
 ## 5 Noise, an estimate from .noise
 
@@ -214,7 +239,7 @@ at the four corners; layout/rules.py is the project's own check of LU.b and the 
 
 - cells/ — SPICE subcircuits, a reason beside each size
 - layout/ — ota.py (the core's layout script), rules.py (the project's LU.b and wide-spacing check)
-- benches/ — ngspice decks (env.inc: clocks, next-stage load, reference source; amplify.inc: the
+- benches/ — ngspice decks (env.inc: clocks, next-stage load, reference source, step guard; amplify.inc: the
   stage held in its amplify phase, for loop and noise; sequence.inc: the settle sequence;
   returnmap_*.sp and returnmap.toml: the loops of the return-map tool; wake_seq_cosim.inc: the
   co-simulated sequencer); seqtb.sv and reset_tb.sv, the sequencer's benches in Icarus
@@ -224,7 +249,8 @@ at the four corners; layout/rules.py is the project's own check of LU.b and the 
   runs behind the model's parameters)
 - flow/ — the stock OpenROAD flow's configuration for wake_seq, its constraints, hooks and
   run_flow.py (runs it and reads its reports)
-- scripts/ — returnmap.py (return-map tool), spectrum.py (SFDR of a coherent record),
+- scripts/ — returnmap.py (return-map tool), loop_margin.py (the loop bench's phase margins from
+  the continuous phase), spectrum.py (SFDR of a coherent record),
   model_bench.py (the model's bench), seqtb.py (the sequencer's benches), records.py (the long
   records), results_table.py (the datasheet's results table), plot_boost.py and plot_datasheet.py
   (the datasheet's curves), plot_layout.py (the layout's picture), bench_times.py (CI's bench

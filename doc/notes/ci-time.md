@@ -182,3 +182,40 @@ Sample 5 at slow start 2 is still settling from the release of hold, so it moves
 both criteria either way. wake_ns is the same in each pair. A wake run with its settled run takes
 115 to 120 s, against 117 to 124 s for the wake run alone before: the step rule pays for the
 settled run, and the bench's share of CI stays where it was.
+
+## 8 Not used: trtol for the co-simulating benches
+
+ngspice lowers trtol from 7 to 1 whenever a deck holds an XSPICE device ("Reducing trtol to 1 for
+xspice 'A' devices"), so transfer and wake run with a tighter truncation-error control than every
+other bench; `set xtrtol=7` keeps it at 7. On the wake run at typ, start 2 (plain ngspice on the
+deck that `signoff sim` wrote), it cut the time from 117 s to 86 s with a 0.1 ns step limit and
+from 98 s to 56 s with the 1 ns limit, and moved no held sample by more than 0.0002 % of 1.2 V. It
+is not used: it raises a tolerance that the runs have today.
+
+## 9 The CI run
+
+.ci/run on a clean clone of b889f96, with shared/ beside it and an empty HOME, took 1955 s on 8
+cores, against 2596 s for 7d107c6. Table 7 gives the bench run time of each bench as
+scripts/bench_times.py printed it, beside the CI run of 2de6557 where the note "layout wiring"
+(section 4) gives it. The planted faults took 394 s more.
+
+Table 7. Bench run time in CI (s).
+
+| Bench | Runs | 2de6557 | b889f96 |
+|---|---|---|---|
+| wake | 36 | 5968 | 4205 (with the settled runs) |
+| sfdr | 4 | 2444 | 2012 |
+| settle, furrow-slew | 20 | 4040 | 1986 |
+| settle, ota | 4 | | 361 |
+| transfer | 4 | 1452 | 848 |
+| idle | 24 | 1287 | 750 |
+| loop | 14 | | 504 |
+| model | 4 | 673 | 416 |
+| offset | 30 | | 222 |
+| returnmap, pd, flow, seqtb | 7 | | 152 |
+| all | | 17084 and 766 | 11095 and 361 |
+
+The 8000 s of bench run time and the 30 minutes stand unmet in signoff/pending (ci_time). The wake
+bench holds 38 % of it: its 36 runs each simulate 1.075 µs of a co-simulated wake, most of whose
+time points fall at the clock edges, and the settled run that the correct-output test needs adds
+about 20 s a run.
