@@ -266,6 +266,10 @@ signoff/pending with their figures:
   40.2° at ff 1.32 V 85 C, against 55°: the differential loop's margin with the dynamic sources
   forced on. With the boost firing only for a few ns of a large step, the stage still settles
   within its row at every corner and under mismatch (settling ≤ 0.0142 %).
+- At the crossings of the specification's ranges (`make crossings` on 6cbfd1a, extracted ota), the
+  boost ratio (2.03 and 2.20) and the boosted differential margin (49.6°) miss their rows at ss
+  1.08 V 85 C with best-case passives, and the transfer error reaches 0.240 % at ff 1.08 V 85 C
+  (signoff/pending: crossings).
 - Outside CI, the output-stage common-mode loop has little gain at slow_cold (11 dB at 1 kHz, 2.3
   to 30.8 dB over eight mismatch samples, none in sample 6 with the boost forced on), which no row
   holds in CI (signoff/pending: cm2_gain_slow_cold).

@@ -107,7 +107,11 @@ xn 29 fF, det 16 fF, vsw 38 fF; what it cost and how it was kept down is in
 doc/notes/layout-wiring.md. Of the datasheet's curves, the loop gains and the wake come from the
 same CI run at typ, the boost's slew from a settle run at typ on the working tree after b889f96,
 and the spectrum and the return maps from `make plots` on a clean clone of d299c28; the ota is
-extracted in each.
+extracted in each. `make crossings` on 6cbfd1a measured all 60 runs at the six crossings of the
+specification's ranges on the extracted core: the boost ratio and the boosted differential margin
+miss their rows at ss 1.08 V 85 C with best-case passives and the latter at both fast and hot
+crossings, and the transfer error sits at 0.240 % at ff 1.08 V 85 C (signoff/pending: crossings;
+doc/notes/crossings.md, section 4).
 
 CI time: 1955 s (33 minutes) on 8 cores for the whole of .ci/run on a clean clone of b889f96, with
 11456 s of bench run time over both configurations (wake 4205 s, sfdr 2012 s, settle 1986 s and
