@@ -116,7 +116,9 @@ doc/notes/crossings.md, section 4).
 CI time: 1955 s (33 minutes) on 8 cores for the whole of .ci/run on a clean clone of b889f96, with
 11456 s of bench run time over both configurations (wake 4205 s, sfdr 2012 s, settle 1986 s and
 361 s, transfer 848 s, idle 750 s, loop 504 s, model 416 s) and 394 s for the five planted faults
-of furrow-slew, all caught. The run of 7d107c6 took 2596 s with 16465 s of bench run time. Each
+of furrow-slew, all caught. The same run on a clean clone of 4045466, whose benches differ only in
+the start of settle's waveform records, took 2110 s with 12373 s of bench run time and gave every
+figure the same. The run of 7d107c6 took 2596 s with 16465 s of bench run time. Each
 bench now steps up to 1 ns away from its reads, with 100 ps held around every read, and the plain
 and forced settle runs stop after their first full-scale step; each change is recorded against a
 tenth of its row's room in doc/notes/ci-time.md. The 30 minutes that the specification aims at and

@@ -215,7 +215,10 @@ Table 7. Bench run time in CI (s).
 | returnmap, pd, flow, seqtb | 7 | | 152 |
 | all | | 17084 and 766 | 11095 and 361 |
 
-The 8000 s of bench run time and the 30 minutes stand unmet in signoff/pending (ci_time). The wake
+A second run on a clean clone of 4045466, whose benches differ only in the start of settle's
+waveform records, took 2110 s with 11910 s and 463 s of bench run time and gave every figure the
+same: the wall time of one run varies by about 8 % on this machine. The 8000 s of bench run time
+and the 30 minutes stand unmet in signoff/pending (ci_time). The wake
 bench holds 38 % of it: its 36 runs each simulate 1.075 µs of a co-simulated wake, most of whose
 time points fall at the clock edges, and the settled run that the correct-output test needs adds
 about 20 s a run.
