@@ -56,13 +56,11 @@ Rinn   ia     vinn  200
 *-------------------------------------------------------------------------------
 * Probes
 *-------------------------------------------------------------------------------
-* The run steps up to 1 ns. This source, connected to nothing, puts a corner every 100 ps from 59.0
-* to 60.6 ns (ph1e falls and the stage takes its sample) and from 119.5 ns to the end (ph2l falls,
-* the read at 120.6 ns, ph2 falls), so the step stays at or under 100 ps there.
-Vguard guard  0     pwl(0 0 59n 0 59.1n 0 59.2n 0 59.3n 0 59.4n 0 59.5n 0 59.6n 0 59.7n 0 59.8n 0
-+ 59.9n 0 60n 0 60.1n 0 60.2n 0 60.3n 0 60.4n 0 60.5n 0 60.6n 0 119.5n 0 119.6n 0
-+ 119.7n 0 119.8n 0 119.9n 0 120n 0 120.1n 0 120.2n 0 120.3n 0 120.4n 0 120.5n 0 120.6n 0
-+ 120.7n 0 120.8n 0 120.9n 0 121n 0)
+* The run steps up to 1 ns, with a 100 ps step held from 59.0 to 62.1 ns (ph1e falls and the stage
+* takes its sample) and from 119.5 ns to the end (ph2l falls, the read at 120.6 ns, ph2 falls).
+Xguard1 stepguard  t0=59.0n
+Xguard2 stepguard  t0=60.6n
+Xguard3 stepguard  t0=119.5n
 
 .save v(ldp) v(ldn) v(topp) v(topn) v(outp) v(outn)
 

@@ -55,23 +55,17 @@ Xld    outp outn ldp ldn topp topn ph2n ph2l vcm vdd 0 nextstage
 *-------------------------------------------------------------------------------
 * Probes
 *-------------------------------------------------------------------------------
-* Every run steps up to 1 ns. This source, connected to nothing, puts a corner every 100 ps
-* around the long run's reads (897.4, 1544.5 and 1545.3 ns), so the step stays at or under 100 ps
-* there; the step guards below do the same for the short runs.
-Vguard    guard         0            pwl(0 0
-+ 896.8n 0 896.9n 0 897.0n 0 897.1n 0 897.2n 0 897.3n 0 897.4n 0 897.5n 0 897.6n 0 897.7n 0
-+ 897.8n 0 897.9n 0 898.0n 0 1543.9n 0 1544.0n 0 1544.1n 0 1544.2n 0 1544.3n 0 1544.4n 0
-+ 1544.5n 0 1544.6n 0 1544.7n 0 1544.8n 0 1544.9n 0 1545.0n 0 1545.1n 0 1545.2n 0 1545.3n 0
-+ 1545.4n 0 1545.5n 0 1545.6n 0 1545.7n 0 1545.8n 0 1545.9n 0)
-
 * vsw held at vddb in run plain and at vss in run forced, by kit switches off in the other runs
 XMplain   xst.xota.vsw  gate_plain   vddb  vddb  sg13_lv_pmos  w=2u  l=0.13u
 Vplain    gate_plain    0            {vdd*(1 - plain)}
 XMforced  xst.xota.vsw  gate_forced  0     0     sg13_lv_nmos  w=2u  l=0.13u
 Vforced   gate_forced   0            {vdd*forced}
 
-* short runs' reads: the phase-2 starts of periods 1 and 3 with det2 before the latter, and the
-* ends of periods 1, 2 and 3
+* Every run steps up to 1 ns, with a 100 ps step held around each read by these step guards: the
+* long run's (897.4, 1544.5 and 1545.3 ns), and the short runs' (the phase-2 starts of periods 1
+* and 3 with det2 before the latter, and the ends of periods 1, 2 and 3).
+Xguardl1  stepguard  t0=896.7n
+Xguardl2  stepguard  t0=1543.9n
 Xguard1   stepguard  t0=189.0n
 Xguard2   stepguard  t0=190.6n
 Xguard3   stepguard  t0=248.2n

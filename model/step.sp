@@ -52,19 +52,16 @@ Xld    outp outn ldp ldn topp topn ph2n ph2l vcm vdd 0 nextstage
 *-------------------------------------------------------------------------------
 * Probes
 *-------------------------------------------------------------------------------
-* The runs step up to 1 ns. This source, connected to nothing, puts a corner every 100 ps
-* around each instant that a figure is read at (191.7, 248.7, 260, 290, 331.7, 373.7, 456.7 and
-* 498.7 ns), so the step stays at or under 100 ps there.
-Vguard    guard         0           pwl(0 0
-+ 191.2n 0 191.3n 0 191.4n 0 191.5n 0 191.6n 0 191.7n 0 191.8n 0 191.9n 0 192.0n 0 192.1n 0
-+ 192.2n 0 248.2n 0 248.3n 0 248.4n 0 248.5n 0 248.6n 0 248.7n 0 248.8n 0 248.9n 0 249.0n 0
-+ 249.1n 0 249.2n 0 259.5n 0 259.6n 0 259.7n 0 259.8n 0 259.9n 0 260.0n 0 260.1n 0 260.2n 0
-+ 260.3n 0 260.4n 0 260.5n 0 289.5n 0 289.6n 0 289.7n 0 289.8n 0 289.9n 0 290.0n 0 290.1n 0
-+ 290.2n 0 290.3n 0 290.4n 0 290.5n 0 331.2n 0 331.3n 0 331.4n 0 331.5n 0 331.6n 0 331.7n 0
-+ 331.8n 0 331.9n 0 332.0n 0 332.1n 0 332.2n 0 373.2n 0 373.3n 0 373.4n 0 373.5n 0 373.6n 0
-+ 373.7n 0 373.8n 0 373.9n 0 374.0n 0 374.1n 0 374.2n 0 456.2n 0 456.3n 0 456.4n 0 456.5n 0
-+ 456.6n 0 456.7n 0 456.8n 0 456.9n 0 457.0n 0 457.1n 0 457.2n 0 498.2n 0 498.3n 0 498.4n 0
-+ 498.5n 0 498.6n 0 498.7n 0 498.8n 0 498.9n 0 499.0n 0 499.1n 0 499.2n 0)
+* The runs step up to 1 ns, with a 100 ps step held around each instant that a figure is read at
+* (191.7, 248.7, 260, 290, 331.7, 373.7, 456.7 and 498.7 ns).
+Xguard1   stepguard  t0=190.9n
+Xguard2   stepguard  t0=248.0n
+Xguard3   stepguard  t0=259.3n
+Xguard4   stepguard  t0=289.3n
+Xguard5   stepguard  t0=331.0n
+Xguard6   stepguard  t0=373.0n
+Xguard7   stepguard  t0=456.0n
+Xguard8   stepguard  t0=498.0n
 
 * vsw held at vddb in the plain run by a kit switch, off in the others
 XMplain   xst.xota.vsw  gate_plain  vddb  vddb  sg13_lv_pmos  w=2u  l=0.13u

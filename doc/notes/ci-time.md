@@ -222,3 +222,13 @@ and the 30 minutes stand unmet in signoff/pending (ci_time). The wake
 bench holds 38 % of it: its 36 runs each simulate 1.075 µs of a co-simulated wake, most of whose
 time points fall at the clock edges, and the settled run that the correct-output test needs adds
 about 20 s a run.
+
+## 10 One step guard
+
+The settle, offset and model decks typed their 100 ps corners out as PWL lists; they now use the
+step guard of benches/env.inc, as settle's short runs already did, with each window the same or up
+to 0.3 ns wider. `signoff sim` at typ on the working tree after 2dfdaf9 gave settle's and offset's
+figures unchanged to the printed digits, and the model bench delta_pct 0.0048846 against 0.0048869
+and envelope_db 5.915 against 5.892 (a tenth of the room: 0.0045 % and 0.61 dB). The periodic guards
+of transfer (a PWL repeated every period) and wake (pulse trains) stay as they are, since a single
+step guard does not repeat.
