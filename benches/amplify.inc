@@ -21,10 +21,10 @@ Xvcm   vcm    0     vcmsrc
 * Stage
 *-------------------------------------------------------------------------------
 * furrow_slew's joins, with the outputs and cm1 opened for the probes
-Xbias  iref ben vbp vbpc vbn vbnc vbnc2 vcmi vo1ref vdd 0 bias
+Xbias  iref ben vbp vbpc vbn vbnc vbns vcmi vo1ref vdd 0 bias
 Xdrv   ph1 ph1e ph2 aen hld p1 p1b p1e p1eb p2 p2b eq eqb vdd 0 phdrv
 Xsc    vinp vinn vcm vcmi sump sumn soutp soutn p1 p1b p1e p1eb p2 p2b vdd 0 sc2x
-Xota   sumn sump outp outn senp senn vcm cm1o cm1i vbp vbpc vbn vbnc vbnc2 vo1ref eq eqb aen
+Xota   sumn sump outp outn senp senn vcm cm1o cm1i vbp vbpc vbn vbnc vbns vo1ref eq eqb aen
 +      vdd vddb 0 ota
 
 * control pins at their running levels

@@ -16,10 +16,10 @@ Vddb   vddb   0     {vdd}
 * Stage
 *-------------------------------------------------------------------------------
 * furrow_slew's joins, with the ota's vdd pin on vdda
-Xbias  iref ben vbp vbpc vbn vbnc vbnc2 vcmi vo1ref vdd 0 bias
+Xbias  iref ben vbp vbpc vbn vbnc vbns vcmi vo1ref vdd 0 bias
 Xdrv   ph1 ph1e ph2 aen hld p1 p1b p1e p1eb p2 p2b eq eqb vdd 0 phdrv
 Xsc    vinp vinn vcm vcmi sump sumn outp outn p1 p1b p1e p1eb p2 p2b vdd 0 sc2x
-Xota   sumn sump outp outn outp outn vcm cm1 cm1 vbp vbpc vbn vbnc vbnc2 vo1ref eq eqb aen vdda
+Xota   sumn sump outp outn outp outn vcm cm1 cm1 vbp vbpc vbn vbnc vbns vo1ref eq eqb aen vdda
 + vddb 0 ota
 
 *-------------------------------------------------------------------------------

@@ -9,6 +9,10 @@
 * corner temperature
 Btemp     tk        0         v={temper + 273.15}
 
+* the next stage's held voltages, as one differential pair of nodes for .noise
+Eheldp    heldp     0         ldp       topp      1
+Eheldn    heldn     0         ldn       topn      1
+
 * poly resistor check: the kit's rhigh (as XRD3 of the ota) into 1 pF makes kT/C if it is noisy
 Vrchk     ra        0         dc 0  ac 1
 XRchk     ra        rb        0     rhigh  w=0.5u  l=54u
@@ -25,9 +29,15 @@ let k_boltzmann = 1.380649e-23
 let ktc_uv      = sqrt(2*k_boltzmann*v(tk)/1e-12)*1e6
 let ktc_1p_v    = sqrt(k_boltzmann*v(tk)/1e-12)
 
-* amplifier: differential output noise, 1 kHz to 10 GHz, referred to the input by the gain of 2
+* amplifier at its output pins, 1 kHz to 10 GHz, referred to the input by the gain of 2
 noise v(outp,outn) vdp dec 20 1k 10G
-set amplifier_plot = $curplot
+set pin_plot = $curplot
+
+* Held by the next stage: the voltage across its capacitors, which its switches band-limit. Each
+* device's share goes to a file, and the post script takes the next stage's own switches out.
+noise v(heldp,heldn) vdp dec 20 1k 10G 1
+set width=400
+print all > noise_held.txt
 
 * poly resistor check
 noise v(rb) vrchk dec 20 1 1T
@@ -35,11 +45,10 @@ set check_plot = $curplot
 
 setplot new
 let ktc_uv          = {$op_plot}.ktc_uv
-let vn_out_uv       = {$amplifier_plot}.onoise_total*1e6
-let vn_in_uv        = vn_out_uv/2
-let total_uv        = sqrt(vn_in_uv^2 + ktc_uv^2)
-let ota_over_ktc    = vn_in_uv/ktc_uv
+let vn_pin_uv       = {$pin_plot}.onoise_total*1e6/2
+let pin_total_uv    = sqrt(vn_pin_uv^2 + ktc_uv^2)
 let rhigh_ktc_ratio = {$check_plot}.onoise_total/{$op_plot}.ktc_1p_v
-print vn_in_uv ktc_uv total_uv ota_over_ktc vn_out_uv rhigh_ktc_ratio
+print ktc_uv > noise_ktc.txt
+print vn_pin_uv ktc_uv pin_total_uv rhigh_ktc_ratio
 .endc
 .end

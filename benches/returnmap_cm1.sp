@@ -4,5 +4,5 @@
 .include benches/returnmap_env.inc
 
 * cm1i forced to x; the return is cm1o
-Xdut sumn sump outp outn outp outn vcm cm1o x vbp vbpc vbn vbnc vbnc2 vo1ref eqn eqbn aen vdd vddb 0 ota
+Xdut sumn sump outp outn outp outn vcm cm1o x vbp vbpc vbn vbnc vbns vo1ref eqn eqbn aen vdd vddb 0 ota
 Vx x 0 0

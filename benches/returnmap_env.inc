@@ -18,7 +18,7 @@ Vddb   vddb   0     {vdd}
 *-------------------------------------------------------------------------------
 * Bias
 *-------------------------------------------------------------------------------
-Xbias  iref ben vbp vbpc vbn vbnc vbnc2 vcmi vo1ref vdd 0 bias
+Xbias  iref ben vbp vbpc vbn vbnc vbns vcmi vo1ref vdd 0 bias
 Xref   iref   vdd   0      irefsrc
 Xvcm   vcm    0     vcmsrc
 

@@ -1,7 +1,7 @@
 *-------------------------------------------------------------------------------
 * bias.spice  furrow-slew bias lines from the reference current
 *-------------------------------------------------------------------------------
-.subckt bias iref bias_en vbp vbpc vbn vbnc vbnc2 vcmi vo1ref vdd vss
+.subckt bias iref bias_en vbp vbpc vbn vbnc vbns vcmi vo1ref vdd vss
 
 *-------------------------------------------------------------------------------
 * Enable
@@ -28,17 +28,17 @@ XMbpu   vbp    bias_en vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u
 * vbpc: PMOS cascodes
 *-------------------------------------------------------------------------------
 XMN2    vbpc   vbn     vss  vss  sg13_lv_nmos w=5u l=1u
-XMP2    vbpc   vbpc    vdd  vdd  sg13_lv_pmos w=1.0u l=0.5u      $ 10 uA/um: vbpc about vdd - 0.74 V
+XMP2    vbpc   vbpc    vdd  vdd  sg13_lv_pmos w=0.5u l=1.3u    $ vbpc about vdd - 1.05 V: top sources 0.4 V
 XMbcu   vbpc   bias_en vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u
 
 *-------------------------------------------------------------------------------
-* vbnc2 and vbnc: NMOS cascodes
+* vbns and vbnc: fold sinks and NMOS cascodes
 *-------------------------------------------------------------------------------
-XMP3    vbnc2  vbp     vdd  vdd  sg13_lv_pmos w=5u l=0.5u
-XMN3    vbnc2  vbnc2   vss  vss  sg13_lv_nmos w=0.6u l=1u        $ fold node about 0.2 V
-XMbc2   vbnc2  enb     vss  vss  sg13_lv_nmos w=0.5u l=0.13u
+XMP3    vbns   vbp     vdd  vdd  sg13_lv_pmos w=5u l=0.5u
+XMN3    vbns   vbns    vss  vss  sg13_lv_nmos w=2.5u l=1u      $ 4 uA/um: sinks at gm/I near 10
+XMbc2   vbns   enb     vss  vss  sg13_lv_nmos w=0.5u l=0.13u
 XMP4    vbnc   vbp     vdd  vdd  sg13_lv_pmos w=5u l=0.5u
-XMN4    vbnc   vbnc    vss  vss  sg13_lv_nmos w=0.3u l=1u        $ x node about 0.35 V
+XMN4    vbnc   vbnc    vss  vss  sg13_lv_nmos w=0.45u l=1u      $ x node about 0.25 V
 XMbc1   vbnc   enb     vss  vss  sg13_lv_nmos w=0.5u l=0.13u
 
 *-------------------------------------------------------------------------------
@@ -66,7 +66,7 @@ Cwbn    vbn    vss     10f
 Cwbp    vbp    vss     10f
 Cwbpc   vbpc   vss     5f
 Cwbnc   vbnc   vss     5f
-Cwbnc2  vbnc2  vss     5f
+Cwbns   vbns   vss     5f
 Cwcmi   vcmi   vss     5f
 Cwo1    vo1ref vss     5f
 .ends bias

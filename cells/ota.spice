@@ -1,7 +1,7 @@
 *-------------------------------------------------------------------------------
 * ota.spice  furrow-slew amplifier core with slew boost
 *-------------------------------------------------------------------------------
-.subckt ota inp inn outp outn senp senn vcm cm1o cm1i vbp vbpc vbn vbnc vbnc2 vo1ref eq eqb amp_en vdd
+.subckt ota inp inn outp outn senp senn vcm cm1o cm1i vbp vbpc vbn vbnc vbns vo1ref eq eqb amp_en vdd
 + vddb vss
 
 *-------------------------------------------------------------------------------
@@ -15,25 +15,28 @@ XMbpu   vbpl  amp_en vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u       $ power-down: P
 XMbnn   vbn   amp_en vbnl vss  sg13_lv_nmos w=0.5u l=0.13u
 XMbnp   vbn   ampb   vbnl vdd  sg13_lv_pmos w=0.5u l=0.13u
 XMbnd   vbnl  ampb   vss  vss  sg13_lv_nmos w=0.5u l=0.13u       $ power-down: NMOS sources off
+XMbsn   vbns  amp_en vbnsl vss sg13_lv_nmos w=0.5u l=0.13u
+XMbsp   vbns  ampb   vbnsl vdd sg13_lv_pmos w=0.5u l=0.13u
+XMbsd   vbnsl ampb   vss  vss  sg13_lv_nmos w=0.5u l=0.13u       $ power-down: sinks off
 
 *-------------------------------------------------------------------------------
 * Stage 1: folded cascode
 *-------------------------------------------------------------------------------
-XMT     tail  vbpl   vdd  vdd  sg13_lv_pmos w=20u l=0.5u ng=2    $ tail 40 uA at 2 uA/um; low, so the plain slew is slow
-XM1     fp    inp    tail vdd  sg13_lv_pmos w=40u l=0.25u ng=4   $ input pair, weak inversion at 20 uA; 10 um2 for offset
-XM2     fn    inn    tail vdd  sg13_lv_pmos w=40u l=0.25u ng=4
-XMSp    fp    vbnl   vss  vss  sg13_lv_nmos w=80u l=1u ng=8      $ sink 160 uA >= tail + tail boost; 120 uA starved the
-XMSn    fn    vbnl   vss  vss  sg13_lv_nmos w=80u l=1u ng=8      $ slewing o1 swing at slow
-XMC2p   xp    vbnc2  fp   vss  sg13_lv_nmos w=30u l=0.25u ng=2   $ lower cascode: isolates x from the fold node
-XMC2n   xn    vbnc2  fn   vss  sg13_lv_nmos w=30u l=0.25u ng=2
-XMC1p   o1p   vbnc   xp   vss  sg13_lv_nmos w=30u l=0.25u ng=2   $ upper cascode: x is its low-Z source for Cc
-XMC1n   o1n   vbnc   xn   vss  sg13_lv_nmos w=30u l=0.25u ng=2
-XMPCp   o1p   vbpc   pp   vdd  sg13_lv_pmos w=60u l=0.25u ng=4   $ 140 uA at 2.3 uA/um
-XMPCn   o1n   vbpc   pn   vdd  sg13_lv_pmos w=60u l=0.25u ng=4
-XMTPp   pp    cm1i   vdd  vdd  sg13_lv_pmos w=60u l=0.5u ng=4    $ top source, set by CMFB1
-XMTPn   pn    cm1i   vdd  vdd  sg13_lv_pmos w=60u l=0.5u ng=4
-XCcp    outp  xp     cap_cmim w=21.9u l=21.9u                    $ Cc 0.72 pF: 43 MHz crossover at typ, and
-XCcn    outn  xn     cap_cmim w=21.9u l=21.9u                    $ 55 deg or more with the boost on
+* The noise is kT/Cc times the fold's gm over the pair's, so Cc and the pair's current are large
+* and the fold runs at low gm/I where its headroom allows.
+XMT     tail  vbpl   vdd  vdd  sg13_lv_pmos w=80u l=0.5u ng=8    $ tail 160 uA at 2 uA/um
+XM1     xp    inp    tail vdd  sg13_lv_pmos w=160u l=0.25u ng=16 $ input pair, weak inversion at 80 uA each
+XM2     xn    inn    tail vdd  sg13_lv_pmos w=160u l=0.25u ng=16
+XMSp    xp    vbnsl  vss  vss  sg13_lv_nmos w=70u l=1u ng=8      $ sink about 420 uA at gm/I 10, 0.05 V in
+XMSn    xn    vbnsl  vss  vss  sg13_lv_nmos w=70u l=1u ng=8      $ hand at slow; tail + tail boost is 320 uA
+XMC1p   o1p   vbnc   xp   vss  sg13_lv_nmos w=80u l=0.25u ng=4   $ one cascode: x is the fold node and
+XMC1n   o1n   vbnc   xn   vss  sg13_lv_nmos w=80u l=0.25u ng=4   $ Cc's low-Z return
+XMPCp   o1p   vbpc   pp   vdd  sg13_lv_pmos w=160u l=0.25u ng=8
+XMPCn   o1n   vbpc   pn   vdd  sg13_lv_pmos w=160u l=0.25u ng=8
+XMTPp   pp    cm1i   vdd  vdd  sg13_lv_pmos w=96u l=1u ng=8      $ top source about 340 uA at gm/I 6, set by
+XMTPn   pn    cm1i   vdd  vdd  sg13_lv_pmos w=96u l=1u ng=8      $ CMFB1; 2 x tail + the cascodes' least
+XCcp    outp  xp     cap_cmim w=44u l=44u                        $ Cc 2.9 pF: 37 MHz crossover at typ
+XCcn    outn  xn     cap_cmim w=44u l=44u
 
 *-------------------------------------------------------------------------------
 * Stage 2: class AB
@@ -56,10 +59,10 @@ XMS1a   vdd   o1p    t1a  vss  sg13_lv_nmos w=4u l=1u            $ NMOS pairs: t
 XMS1b   vdd   o1n    t1b  vss  sg13_lv_nmos w=4u l=1u
 XMR1a   cm1o  vo1ref t1a  vss  sg13_lv_nmos w=4u l=1u
 XMR1b   cm1o  vo1ref t1b  vss  sg13_lv_nmos w=4u l=1u
-XMD1    cm1o  cm1o   vdd  vdd  sg13_lv_pmos w=3.5u l=0.5u        $ 10 uA diode; top sources about 14 x
+XMD1    cm1o  cm1o   vdd  vdd  sg13_lv_pmos w=2.86u l=1u      $ 10 uA diode; top sources about 34 x
 XMD1x   cm1o  amp_en vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u       $ power-down: top sources off
-XCm1p   cm1o  o1p    cap_cmim w=10u l=10u                        $ 150 fF: the CM loop's dominant pole,
-XCm1n   cm1o  o1n    cap_cmim w=10u l=10u                        $ the DM cancels at cm1o
+XCm1p   cm1o  o1p    cap_cmim w=18u l=18u                        $ 490 fF: the CM loop's dominant pole,
+XCm1n   cm1o  o1n    cap_cmim w=18u l=18u                        $ the DM cancels at cm1o
 
 *-------------------------------------------------------------------------------
 * CMFB2: output common mode to the mirror diodes
@@ -132,10 +135,10 @@ XMG2    detb  vbnl   vss  vss  sg13_lv_nmos w=0.5u l=1u          $ 1 uA: detb at
 XMGd    detb  ampb   vss  vss  sg13_lv_nmos w=0.3u l=0.13u       $ power-down: detb would float, the inverter conduct
 XMG3    det2  detb   vddb vddb sg13_lv_pmos w=0.5u l=0.13u       $ skewed low, det2 falls early
 XMG4    det2  detb   vss  vss  sg13_lv_nmos w=2u l=0.13u
-XCb     vsw   det2   cap_cmim w=10u l=10u                        $ Cb 150 fF: loop open at DC; bottom plate on det2, driven
+XCb     vsw   det2   cap_cmim w=19.6u l=19.6u                    $ Cb 580 fF: loop open at DC; bottom plate on det2, driven
 XMpu    vsw   vss    vddb vddb sg13_lv_pmos w=0.15u l=10u        $ DC level of vsw in power-down
 XMrs    vsw   eqb    vddb vddb sg13_lv_pmos w=1u l=0.13u         $ phase-1 restore
-XMramp  vsw   vbpl   vddb vddb sg13_lv_pmos w=4u l=0.5u          $ 8 uA recharges Cb in about 10 ns: ends the boost
+XMramp  vsw   vbpl   vddb vddb sg13_lv_pmos w=12u l=0.5u         $ 24 uA recharges Cb in about 13 ns: ends the boost
 
 * The ramp ends the boost whatever the detector does (a detector held tripped by a settled
 * full-scale output cannot hold the dynamic current on into the settling).
@@ -143,15 +146,15 @@ XMramp  vsw   vbpl   vddb vddb sg13_lv_pmos w=4u l=0.5u          $ 8 uA recharge
 *-------------------------------------------------------------------------------
 * Dynamic sources
 *-------------------------------------------------------------------------------
-XMY1    ny1   vbpl   vddb vddb sg13_lv_pmos w=30u l=0.5u ng=3    $ tail boost 60 uA, 1.5 x tail
-XMW1    tail  vsw    ny1  vddb sg13_lv_pmos w=10u l=0.13u ng=2
-XMY2    ny2   vbpl   vddb vddb sg13_lv_pmos w=30u l=0.5u ng=3    $ cascode-stage boost 60 uA
-XMW2    ns    vsw    ny2  vddb sg13_lv_pmos w=10u l=0.13u ng=2
-XM44    k44   inp    ns   vddb sg13_lv_pmos w=10u l=0.25u        $ steering pair, 1/4 of the input pair
-XM45    k45   inn    ns   vddb sg13_lv_pmos w=10u l=0.25u
-XMK44   k44   k44    vss  vss  sg13_lv_nmos w=5u l=0.5u          $ inp side pulls from xn
-XMX44   xn    k44    vss  vss  sg13_lv_nmos w=5u l=0.5u
-XMK45   k45   k45    vss  vss  sg13_lv_nmos w=5u l=0.5u          $ inn side pulls from xp
-XMX45   xp    k45    vss  vss  sg13_lv_nmos w=5u l=0.5u
+XMY1    ny1   vbpl   vddb vddb sg13_lv_pmos w=80u l=0.5u ng=8    $ tail boost 160 uA, 1 x tail
+XMW1    tail  vsw    ny1  vddb sg13_lv_pmos w=27u l=0.13u ng=6
+XMY2    ny2   vbpl   vddb vddb sg13_lv_pmos w=80u l=0.5u ng=8    $ cascode-stage boost 160 uA
+XMW2    ns    vsw    ny2  vddb sg13_lv_pmos w=27u l=0.13u ng=6
+XM44    k44   inp    ns   vddb sg13_lv_pmos w=27u l=0.25u ng=3    $ steering pair; wider raises the boosted crossover
+XM45    k45   inn    ns   vddb sg13_lv_pmos w=27u l=0.25u ng=3
+XMK44   k44   k44    vss  vss  sg13_lv_nmos w=13.5u l=0.5u ng=2  $ inp side pulls from xn
+XMX44   xn    k44    vss  vss  sg13_lv_nmos w=13.5u l=0.5u ng=2
+XMK45   k45   k45    vss  vss  sg13_lv_nmos w=13.5u l=0.5u ng=2  $ inn side pulls from xp
+XMX45   xp    k45    vss  vss  sg13_lv_nmos w=13.5u l=0.5u ng=2
 
 .ends ota

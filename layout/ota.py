@@ -33,7 +33,7 @@ SPACING     = {"sg13_lv_nmos": GAP, "sg13_lv_pmos": GAP, "cap_cmim": CAP_GAP, "r
 ROWS = [
     ("passive", 0, None, "XCcp XCcn"),
     ("nmos", 10.0, "vss",
-     "XMC2p XMC1p XMONp XMX45 XMK45 XMSp XMSn XMK44 XMX44 XMONn XMC1n XMC2n"),
+     "XMC1p XMONp XMX45 XMK45 XMSp XMSn XMK44 XMX44 XMONn XMC1n"),
     ("pmos", 10.0, "vdd",
      "XMPdp XMJ3p XMPCp XMOPp XMDp XMTPp XMcsq XMEp XMcs XMcsr XMTPn XMDn XMOPn XMPCn XMJ3n XMPdn"),
     ("nmos", 2.0, "vss",
@@ -43,11 +43,11 @@ ROWS = [
     ("pmos", 5.0, "vddb",
      "XMramp XMrs XMpu XMY1 XMW1 XM44 XM32 XM33 XCb XMG1 XMG3 XM45 XMW2 XMY2"),
     ("pmos", 10.0, "vdd",
-     "XMinvp XMbpp XMbpu XMbnp XMD1x XMD1 XMJ2p XMD2 "
+     "XMinvp XMbpp XMbpu XMbnp XMbsp XMD1x XMD1 XMJ2p XMD2 "
      "dum:XM1/4 XM1/4 XM2/4 XM2/4 XM1/4 XMT/2 XMT/2 XM1/4 XM2/4 XM2/4 XM1/4 dum:XM1/4 "
      "XMJ2n XMD3 XMM3 XMPc3"),
     ("nmos", 2.0, "vss",
-     "XMinvn XMbpn XMbnn XMbnd XMKp XMK3 XMS3 XMR3 XMK2 XMS2 XMR2 XMKn"),
+     "XMinvn XMbpn XMbnn XMbnd XMbsn XMbsd XMKp XMK3 XMS3 XMR3 XMK2 XMS2 XMR2 XMKn"),
     ("passive", 0, None, "XRcp XRD3 XRJp XC3 XRJn XRM3 XRcn"),
 ]
 MATCHED = {"XM1", "XM2", "XMT", "XM29", "XM30", "XM31", "XMDT"}   # no spine crosses these groups

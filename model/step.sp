@@ -72,7 +72,7 @@ Vplain    gate_plain    0           {vdd*(1 - plain)}
 Ew1_d     w1_d          0           xst.xota.tail  0  1
 Ew1_g     w1_g          0           xst.xota.vsw   0  1
 Ew1_s     w1_s          0           xst.xota.ny1   0  1
-XMw1      w1_d          w1_g        w1_s      vddb  sg13_lv_pmos  w=10u  l=0.13u  ng=2
+XMw1      w1_d          w1_g        w1_s      vddb  sg13_lv_pmos  w=27u  l=0.13u  ng=6
 
 .save v(outp) v(outn) @n.xmw1.nsg13_lv_pmos[ids]
 
