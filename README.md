@@ -17,7 +17,7 @@ PCells and every analog figure simulates its extracted netlist. The datasheet is
  ph1 ph1e ph2 ──► phdrv ──► p1/p1b p1e/p1eb p2/p2b eq/eqb ─────────────┐  (TG gates)
  clk en rst_n ──► wake_seq (rtl/, SystemVerilog; in the benches) ─► bias_en amp_en hold ready
                                                                         ▼
- iref ─► bias ─► vbp vbpc vbn vbnc vbnc2 vcmi vo1ref ──►┌──────────── ota ─────────────┐
+ iref ─► bias ─► vbp vbpc vbn vbnc vbns vcmi vo1ref ──►┌──────────── ota ─────────────┐
  vinp ─►┌───── sc2x ──────┐  sump ─────────────────────►│ stage 1: PMOS pair folded    │
  vinn ─►│ Cs = Cf = 0.5 pF│  sumn ─────────────────────►│ into NMOS sinks, 2 cascodes, │
  vcm  ─►│ bottom-plate TGs│◄─ outp/outn ────────────────│ Cc to x; CMFB1 (cm1o→cm1i)   │─► outp
