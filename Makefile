@@ -10,7 +10,7 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim check test signoff deps plots crossings layout rules model seqtb flow noise results-table records
+.PHONY: all sim check test signoff deps plots crossings layout rules model seqtb flow noise results-table records steps mismatch
 all: rtl
 
 include rtl/rtl.mk
@@ -101,3 +101,14 @@ records: deps
 
 crossings: deps rtl
 	$(PYTHON) scripts/crossings.py
+
+# ngspice runs at a time for steps and mismatch, one thread each
+JOBS ?= 4
+
+# The settle bench over output step size on the drawn core at four corners, outside CI
+steps: deps layout
+	$(PYTHON) scripts/steps.py --jobs $(JOBS)
+
+# Thirty fixed-seed samples of settle, idle and loop against every row, outside CI
+mismatch: deps layout
+	$(PYTHON) scripts/mismatch.py --jobs $(JOBS)

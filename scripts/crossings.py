@@ -34,6 +34,7 @@ RUNS = [
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE_LINE = re.compile(r"\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S*)(.*)")
 SUMMARY_ITEM = re.compile(r"\w+=\S.*")
+LOGS = ("run.log", "post.log", "command.log")
 
 
 def crossings():
@@ -62,7 +63,11 @@ def command(bench, start, corner, folder):
 
 def figures(folder):
     """{name: [values]} of the 'name = value' lines of a run's ngspice, post and command logs."""
-    logs = [log for name in ("run.log", "post.log", "command.log") for log in folder.glob(f"spec/*/*/{name}")]
+    return log_figures(log for name in LOGS for log in folder.glob(f"spec/*/*/{name}"))
+
+
+def log_figures(logs):
+    """{name: [values]} of the 'name = value' lines of these logs; nan for a word that is no number."""
     found = {}
     for log in sorted(logs):
         for line in log.read_text(errors="replace").split("\n"):
