@@ -14,7 +14,7 @@ CONFIG = ROOT / "tests" / "cases" / "mismatch.toml"
 sys.path.insert(0, str(ROOT / "tests"))
 from fake_signoff import calls_of, install  # noqa: E402
 
-# The case is the idle run at typ with 2 samples of make mismatch on a5face8 (ota extracted), cut by
+# The case is the idle run at typ with 2 samples of scripts/mismatch.py on a5face8 (ota extracted), cut by
 # tests/cut_cases.py: boost_pct 4.0122 and 4.1164, vsw_min_v 0.5890 and 0.5040.
 
 

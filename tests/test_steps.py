@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT / "tests"))
 import steps  # noqa: E402
 from fake_signoff import calls_of, install  # noqa: E402
 
-# The cases are the typ runs at 0.1 and 1.2 V of make steps on a5face8 (ota extracted), cut by
+# The cases are the typ runs at 0.1 and 1.2 V of scripts/steps.py on a5face8 (ota extracted), cut by
 # tests/cut_cases.py.
 
 

@@ -154,6 +154,8 @@ datasheet's curves from runs at typ, `make records` runs the long records on the
 (doc/records.md), `make results-table` writes the datasheet's results table from the last
 `make signoff`, and `make crossings` runs each block's shortest bench at the six corner crossings
 (build/crossings/table.md, about 20 minutes on 8 cores).
+`make steps` runs the settle bench over output steps of 0.05 to 1.2 V at four corners and holds each to the settling row and boost_off (doc/notes/steps.md).
+`make mismatch` runs 30 fixed-seed samples of settle, idle and loop and holds each against every row of its bench (doc/notes/mismatch.md).
 
 ## 4 Model and sequencer
 
@@ -260,7 +262,8 @@ at the four corners; layout/rules.py is the project's own check of LU.b and the 
   model_bench.py (the model's bench), seqtb.py (the sequencer's benches), records.py (the long
   records), results_table.py (the datasheet's results table), plot_boost.py and plot_datasheet.py
   (the datasheet's curves), plot_layout.py (the layout's picture), bench_times.py (CI's bench
-  times), crossings.py (the crossings run)
+  times), crossings.py (the crossings run), steps.py (the step sweep), mismatch.py (the mismatch
+  runs), signoff_runs.py (rows of a configuration, netlists of a run)
 - crossings/ — the configuration of the corner crossings, run by `make crossings` outside CI
 - signoff/ — the configurations (furrow-slew.toml for the stage, ota.toml for the drawn core), the
   locked limits' copies, pending
