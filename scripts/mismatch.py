@@ -151,7 +151,7 @@ def summarize(row, samples):
 # ------------------------------------------------------------------------------
 # Table
 # ------------------------------------------------------------------------------
-def run_table(bench, corner, count, lines, left, heading):
+def run_table(count, lines, left, heading):
     text = [
         heading,
         "",
@@ -220,7 +220,7 @@ def main(argv=None):
             failed.append(f"{bench} {corner}: not measured: {error}")
             text += ["", heading, "", f"Not measured: {error}."]
             continue
-        text += ["", *run_table(bench, corner, args.samples, lines, left, heading)]
+        text += ["", *run_table(args.samples, lines, left, heading)]
         for line in lines:
             row = line["row"]
             if not line["missed"] or row.get("stretch"):
