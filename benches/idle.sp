@@ -62,7 +62,37 @@ Rinn   ia     vinn  200
 *-------------------------------------------------------------------------------
 * Probes
 *-------------------------------------------------------------------------------
-.save i(vdda) i(vddb) v(xota.vsw)
+.save i(vdda) i(vddb) v(xota.vsw) v(vddb)
+
+* tail and dynamic sources
+* The extracted core numbers its devices anew, so these are read as in the settle deck: nominal
+* copies driven at the core's own node voltages. They sit on vdd, so vdda and vddb carry the core's
+* current alone.
+Etail_d   tail_d        0            xota.tail  0  1
+Etail_g   tail_g        0            xota.vbpl  0  1
+XMtail    tail_d        tail_g       vdd       vdd   sg13_lv_pmos  w=20u  l=0.5u   ng=2
+Ew1_d     w1_d          0            xota.tail  0  1
+Ew1_g     w1_g          0            xota.vsw   0  1
+Ew1_s     w1_s          0            xota.ny1   0  1
+XMw1      w1_d          w1_g         w1_s      vdd   sg13_lv_pmos  w=10u  l=0.13u  ng=2
+Ew2_d     w2_d          0            xota.ns    0  1
+Ew2_s     w2_s          0            xota.ny2   0  1
+XMw2      w2_d          w1_g         w2_s      vdd   sg13_lv_pmos  w=10u  l=0.13u  ng=2
+.save @n.xmtail.nsg13_lv_pmos[ids] @n.xmw1.nsg13_lv_pmos[ids] @n.xmw2.nsg13_lv_pmos[ids]
+
+* detector state at the phase-2 start of the last period, and its trip drive
+* The closing dc sweep drives o1p, o1n and o1cs from these sources; the transient holds the
+* resistors at 1 POhm.
+Xguard    stepguard  t0=436.9n
+Vtrip_cm  trip_cm   0         0
+Vtrip_dm  trip_dm   0         0
+Vtrip_cs  trip_cs   0         0
+Etrip_p   trip_p    trip_cm   trip_dm  0   1
+Etrip_n   trip_n    trip_cm   trip_dm  0  -1
+Rtrip_p   trip_p    xota.o1p   1e15
+Rtrip_n   trip_n    xota.o1n   1e15
+Rtrip_cs  trip_cs   xota.o1cs  1e15
+.save v(xota.o1p) v(xota.o1n) v(xota.o1cs) v(xota.det2)
 
 *-------------------------------------------------------------------------------
 * Runs
@@ -87,5 +117,42 @@ let ota_ua = iota_avg * 1e6
 let vddb_ua = iboost_avg * 1e6
 let vsw_min_v = vsw_low
 print boost_pct ota_ua vddb_ua vsw_min_v
+
+* peak dynamic current
+let window  = (time ge 250n) * (time le 500n)
+let dynamic = abs(@n.xmw1.nsg13_lv_pmos[ids]) + abs(@n.xmw2.nsg13_lv_pmos[ids])
+meas tran itail_avg avg @n.xmtail.nsg13_lv_pmos[ids] from=250n to=500n
+let rest_dyn_ua  = vecmax(dynamic*window)*1e6
+let rest_dyn_pct = 100 * vecmax(dynamic*window) / abs(itail_avg)
+print rest_dyn_ua rest_dyn_pct
+
+* detector state at the phase-2 start, as ph2 begins to rise
+meas tran rest_p find v(xota.o1p) at=437.5n
+meas tran rest_n find v(xota.o1n) at=437.5n
+meas tran rest_cs find v(xota.o1cs) at=437.5n
+let rest_cm   = (rest_p + rest_n)/2
+let rest_dm   = (rest_p - rest_n)/2
+let cs_top    = rest_cs + 0.1
+let cs_bottom = rest_cs - 0.1
+set rest_cm   = "$&rest_cm"
+set rest_dm   = "$&rest_dm"
+set cs_top    = "$&cs_top"
+set cs_bottom = "$&cs_bottom"
+set rest_plot = $curplot
+
+* rest margin: o1cs swept down through its phase-2 start level, o1p and o1n held at theirs
+* A sweep that never crosses the trip leaves its measure undefined and voids the run.
+alter rtrip_p = 1
+alter rtrip_n = 1
+alter rtrip_cs = 1
+alter vtrip_cm dc = $rest_cm
+alter vtrip_dm dc = $rest_dm
+dc vtrip_cs $cs_top $cs_bottom -0.5m
+let supply = v(vddb)
+let half   = supply[0]/2
+set half   = "$&half"
+meas dc cs_trip when v(xota.det2)=$half cross=1
+let det_rest_margin_mv = ({$rest_plot}.rest_cs - cs_trip)*1000
+print det_rest_margin_mv
 .endc
 .end

@@ -91,6 +91,19 @@ Ew2_s     w2_s          0            xst.xota.ny2   0  1
 XMw2      w2_d          w1_g         w2_s      vddb  sg13_lv_pmos  w=10u  l=0.13u  ng=2
 .save @n.xmtail.nsg13_lv_pmos[ids] @n.xmw1.nsg13_lv_pmos[ids] @n.xmw2.nsg13_lv_pmos[ids]
 
+* detector trip drive
+* The closing dc sweeps drive o1p, o1n and o1cs from these sources, so the trip is that of the
+* core's own detector and gain stage in this sample. The transient runs hold the resistors at 1 POhm.
+Vtrip_cm  trip_cm   0         0
+Vtrip_dm  trip_dm   0         0
+Vtrip_cs  trip_cs   0         0
+Etrip_p   trip_p    trip_cm   trip_dm  0   1
+Etrip_n   trip_n    trip_cm   trip_dm  0  -1
+Rtrip_p   trip_p    xst.xota.o1p   1e15
+Rtrip_n   trip_n    xst.xota.o1n   1e15
+Rtrip_cs  trip_cs   xst.xota.o1cs  1e15
+.save v(vddb)
+
 *-------------------------------------------------------------------------------
 * Runs
 *-------------------------------------------------------------------------------
@@ -156,6 +169,8 @@ foreach run $runs
   let tail_boost    = abs(@n.xmw1.nsg13_lv_pmos[ids])
   let cascode_boost = abs(@n.xmw2.nsg13_lv_pmos[ids])
   let {$run}_o1dm_peak = vecmax(o1dm*window)
+  let {$run}_o1dm_high = vecmax((v(xst.xota.o1p) - v(xst.xota.o1n))/2*window)
+  let {$run}_o1dm_low  = vecmin((v(xst.xota.o1p) - v(xst.xota.o1n))/2*window)
   let {$run}_tail_peak = vecmax(tail_boost*window)
 
   * slew of each output
@@ -270,5 +285,65 @@ print error_pct e2 e3 boost_ratio_p boost_ratio_n forced_ratio_p forced_ratio_n
 print boost_on_ns boost_off_ns o1cm_peak_mv o1cs_err_mv det2_end_v o1dm_slew_mv o1dm_end_mv
 print slew_p_vus slew_n_vus slew_plain_p_vus slew_plain_n_vus slew_forced_p_vus slew_forced_n_vus
 print settle_ns settle_plain_ns
+
+* detector state at the phase-2 start, as ph2 begins to rise
+set rest_plot = $curplot
+meas tran rest_p find v(xst.xota.o1p) at=441.5n
+meas tran rest_n find v(xst.xota.o1n) at=441.5n
+meas tran rest_cs find v(xst.xota.o1cs) at=441.5n
+let rest_cm   = (rest_p + rest_n)/2
+let rest_dm   = (rest_p - rest_n)/2
+let cs_top    = rest_cs + 0.1
+let cs_bottom = rest_cs - 0.1
+set rest_cm   = "$&rest_cm"
+set rest_dm   = "$&rest_dm"
+set cs_top    = "$&cs_top"
+set cs_bottom = "$&cs_bottom"
+
+* side of the plain run's slew
+let slew_high = {$plain_plot}.plain_o1dm_high
+let slew_low  = -{$plain_plot}.plain_o1dm_low
+let slew_peak = slew_high
+set reach = 0.1
+set step  = 0.5m
+if slew_low > slew_high
+  let slew_peak = slew_low
+  set reach = -0.1
+  set step  = -0.5m
+end
+
+* trip sweeps
+* A sweep that never crosses the trip leaves its measure undefined and voids the run.
+alter rtrip_p = 1
+alter rtrip_n = 1
+alter rtrip_cs = 1
+
+* rest: o1cs swept down through its phase-2 start level, o1p and o1n held at theirs
+alter vtrip_cm dc = $rest_cm
+alter vtrip_dm dc = $rest_dm
+dc vtrip_cs $cs_top $cs_bottom -0.5m
+set cs_plot = $curplot
+let supply = v(vddb)
+let half   = supply[0]/2
+set half   = "$&half"
+meas dc cs_trip when v(xst.xota.det2)=$half cross=1
+
+* threshold: o1 DM/2 swept out from zero on the slew's side, o1cs at the o1 common mode
+* A detector already tripped at zero drive has a threshold of zero, and its sweep no crossing.
+alter vtrip_cs dc = $rest_cm
+alter vtrip_dm dc = 0
+dc vtrip_dm 0 $reach $step
+let det2    = v(xst.xota.det2)
+let dm_trip = 0
+if det2[0] > $half
+  meas dc dm_cross when v(xst.xota.det2)=$half cross=1
+  let dm_trip = abs(dm_cross)
+end
+
+* margins
+let det_rest_margin_mv = ({$rest_plot}.rest_cs - {$cs_plot}.cs_trip)*1000
+let det_trip_mv        = dm_trip*1000
+let det_slew_margin_mv = ({$rest_plot}.slew_peak - dm_trip)*1000
+print det_rest_margin_mv det_trip_mv det_slew_margin_mv
 .endc
 .end
