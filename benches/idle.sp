@@ -141,16 +141,23 @@ set cs_bottom = "$&cs_bottom"
 set rest_plot = $curplot
 
 * rest margin: o1cs swept down through its phase-2 start level, o1p and o1n held at theirs
-* A sweep that never crosses the trip leaves its measure undefined and voids the run.
+* The trip is found on a 1 mV grid and then on a 20 uV grid across that step, as in the settle
+* deck. A sweep that never crosses the trip leaves its measure undefined and voids the run.
 alter rtrip_p = 1
 alter rtrip_n = 1
 alter rtrip_cs = 1
 alter vtrip_cm dc = $rest_cm
 alter vtrip_dm dc = $rest_dm
-dc vtrip_cs $cs_top $cs_bottom -0.5m
+dc vtrip_cs $cs_top $cs_bottom -1m
 let supply = v(vddb)
 let half   = supply[0]/2
 set half   = "$&half"
+meas dc cs_coarse when v(xota.det2)=$half cross=1
+let cs_top    = cs_coarse + 1m
+let cs_bottom = cs_coarse - 1m
+set cs_top    = "$&cs_top"
+set cs_bottom = "$&cs_bottom"
+dc vtrip_cs $cs_top $cs_bottom -20u
 meas dc cs_trip when v(xota.det2)=$half cross=1
 let det_rest_margin_mv = ({$rest_plot}.rest_cs - cs_trip)*1000
 print det_rest_margin_mv

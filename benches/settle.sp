@@ -304,16 +304,22 @@ set cs_bottom = "$&cs_bottom"
 let slew_high = {$plain_plot}.plain_o1dm_high
 let slew_low  = -{$plain_plot}.plain_o1dm_low
 let slew_peak = slew_high
-set reach = 0.1
-set step  = 0.5m
+let side      = 1
 if slew_low > slew_high
   let slew_peak = slew_low
-  set reach = -0.1
-  set step  = -0.5m
+  let side      = -1
 end
+let reach = 0.1*side
+let step  = 1m*side
+let fine  = 20u*side
+set reach = "$&reach"
+set step  = "$&step"
+set fine  = "$&fine"
 
 * trip sweeps
-* A sweep that never crosses the trip leaves its measure undefined and voids the run.
+* det2 turns over within about 0.1 mV of o1 drive, so each trip is found on a 1 mV grid and then
+* on a 20 uV grid across that step. A sweep that never crosses the trip leaves its measure
+* undefined and voids the run.
 alter rtrip_p = 1
 alter rtrip_n = 1
 alter rtrip_cs = 1
@@ -321,11 +327,17 @@ alter rtrip_cs = 1
 * rest: o1cs swept down through its phase-2 start level, o1p and o1n held at theirs
 alter vtrip_cm dc = $rest_cm
 alter vtrip_dm dc = $rest_dm
-dc vtrip_cs $cs_top $cs_bottom -0.5m
-set cs_plot = $curplot
+dc vtrip_cs $cs_top $cs_bottom -1m
 let supply = v(vddb)
 let half   = supply[0]/2
 set half   = "$&half"
+meas dc cs_coarse when v(xst.xota.det2)=$half cross=1
+let cs_top    = cs_coarse + 1m
+let cs_bottom = cs_coarse - 1m
+set cs_top    = "$&cs_top"
+set cs_bottom = "$&cs_bottom"
+dc vtrip_cs $cs_top $cs_bottom -20u
+set cs_plot = $curplot
 meas dc cs_trip when v(xst.xota.det2)=$half cross=1
 
 * threshold: o1 DM/2 swept out from zero on the slew's side, o1cs at the o1 common mode
@@ -336,6 +348,15 @@ dc vtrip_dm 0 $reach $step
 let det2    = v(xst.xota.det2)
 let dm_trip = 0
 if det2[0] > $half
+  meas dc dm_coarse when v(xst.xota.det2)=$half cross=1
+  let dm_near = dm_coarse - 1m*{$rest_plot}.side
+  let dm_far  = dm_coarse + 1m*{$rest_plot}.side
+  if abs(dm_coarse) < 1m
+    let dm_near = 0
+  end
+  set dm_near = "$&dm_near"
+  set dm_far  = "$&dm_far"
+  dc vtrip_dm $dm_near $dm_far $fine
   meas dc dm_cross when v(xst.xota.det2)=$half cross=1
   let dm_trip = abs(dm_cross)
 end
