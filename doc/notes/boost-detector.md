@@ -54,3 +54,49 @@ and the schematic figures are those that signoff/pending states.
 
 On the extracted core the ratios are lost to the wiring of o1p and o1n; the four layout attempts
 are recorded in the notes on the drawn wiring, section 3.
+
+## 3 Trip margins
+
+The detector trips when det2 falls through half of vddb. Its margins are read at the end of the
+settle and idle runs from dc sweeps of the same sample, in which bench sources drive o1p, o1n and
+o1cs through resistors held at 1 POhm during the transients, so the trip is that of the core's own
+detector and gain stage. The dynamic current is read through the nominal copies of XMT, XMW1 and
+XMW2 that the settle bench already uses, because the extracted core numbers its devices anew.
+
+The rest margin is taken on o1cs, M29's gate, because a detector tripped at rest has no o1 DM at
+which it trips (its excess current is even in the DM), while an o1cs level at which it trips exists
+on either side of the trip. It is read at the phase-2 start, as ph2 begins to rise and after eq has
+released o1 and o1cs, so it includes the refresh error of o1cs and the o1 DM that the stage
+develops in the non-overlap.
+
+Table 2 defines the figures.
+
+| Figure | Bench | Definition |
+|---|---|---|
+| det_rest_margin_mv | settle, idle | o1cs at the phase-2 start (441.5 ns in settle, 437.5 ns in idle) less the o1cs level at which the detector trips, with o1p and o1n held at their phase-2 start levels (positive when not tripped) |
+| det_trip_mv | settle | o1 DM/2 at which the detector trips, swept out from zero on the side of the step's slew with o1cs at the o1 common mode of the phase-2 start (zero for a detector tripped at zero drive) |
+| det_slew_margin_mv | settle | peak o1 DM/2 of the plain run's step (vsw held at vddb) less det_trip_mv (positive when the slew exceeds the threshold) |
+| rest_dyn_ua | idle | peak current of XMW1 plus XMW2 from 250 to 500 ns at zero input |
+| rest_dyn_pct | idle | rest_dyn_ua as a share of the tail current, averaged over the same window |
+
+Table 3 gives the figures on the extracted core (ota drawn, bias, phdrv and tg schematic), from
+`signoff sim signoff/furrow-slew.toml settle` and `... idle` on c3fd19b, at each corner with
+`--samples 0` and at typ with `--samples 2`. A sample number is a draw of its own bench, so the
+settle and idle samples are not the same devices.
+
+| Figure | typ | slow | slow_cold | fast | typ sample 1 | typ sample 2 |
+|---|---|---|---|---|---|---|
+| settle det_rest_margin_mv | −4.85 | −4.10 | −5.31 | −6.76 | −7.40 | −5.31 |
+| settle det_trip_mv | 26.77 | 26.89 | 22.17 | 24.66 | 20.39 | 28.87 |
+| settle det_slew_margin_mv | 50.48 | 36.09 | 39.79 | 57.27 | 38.39 | 52.29 |
+| settle o1cs_err_mv | −9.02 | −7.84 | −7.62 | −10.25 | −8.88 | −9.06 |
+| idle det_rest_margin_mv | −3.40 | −2.67 | −2.35 | −5.18 | −8.10 | −4.31 |
+| idle rest_dyn_ua | 114.7 | 12.4 | 14.2 | 157.2 | 96.3 | 137.8 |
+| idle rest_dyn_pct | 261 | 30 | 37 | 334 | 226 | 294 |
+
+The detector is tripped at rest in every run. After eq releases, o1cs sits 7.6 to 10.3 mV under
+the o1 common mode, while at zero o1 DM the detector trips once o1cs is about 6 mV under it (idle,
+typ). In settle the step follows within 2 ns, before det has fallen to its trip level, so the boost
+fires on the step. At zero input it fires in every amplify phase. The boost_iq row does not see
+this, since boost_pct, an average over the period, stays at 3.4 to 4.4 % in the same idle runs
+against its 5 %.

@@ -232,3 +232,28 @@ figures unchanged to the printed digits, and the model bench delta_pct 0.0048846
 and envelope_db 5.915 against 5.892 (a tenth of the room: 0.0045 % and 0.61 dB). The periodic guards
 of transfer (a PWL repeated every period) and wake (pulse trains) stay as they are, since a single
 step guard does not repeat.
+
+## 11 Trip sweeps in settle and idle
+
+The trip figures of the boost detector (notes on the boost detector, section 3) come from dc sweeps
+after the transients, each of which starts from its own operating point (about 1 s). settle runs
+four sweeps and idle two, each trip found on a 1 mV grid and then on a 20 µV grid across that
+step. idle reads its phase-2 start at 437.5 ns inside a step guard from 436.9 ns.
+
+Table 8 compares the decks of 36e01e0 (before) and c3fd19b (after) in plain ngspice at typ on the
+deck that `signoff sim` wrote, the two decks of each bench run side by side. settle's figures are
+unchanged to the eighth digit.
+
+Table 8. settle and idle at typ, before and after.
+
+| Bench or figure | Before | After | Change | Tenth of the room |
+|---|---|---|---|---|
+| settle, wall time (s) | 97.8 | 101.9 | +4.1 | |
+| idle, wall time (s) | 30.9 | 32.5 | +1.6 | |
+| idle boost_pct (%) | 4.01974 | 4.02009 | +0.00035 | 0.098 |
+| idle vsw_min_v (V) | 0.543883 | 0.543808 | −0.000075 | no row |
+
+The peak dynamic current is read with the idle run's 1 ns step limit. With 0.1 ns the same deck
+gave rest_dyn_ua 114.67 µA against 114.69 µA and det_rest_margin_mv −3.2563 against −3.2558 (the
+deck of 01b9fd2, typ). Over the 24 idle runs and 24 settle runs of CI, the sweeps
+should add about 140 s of bench run time.
