@@ -70,14 +70,14 @@ Rinn   ia     vinn  200
 * current alone.
 Etail_d   tail_d        0            xota.tail  0  1
 Etail_g   tail_g        0            xota.vbpl  0  1
-XMtail    tail_d        tail_g       vdd       vdd   sg13_lv_pmos  w=20u  l=0.5u   ng=2
+XMtail    tail_d        tail_g       vdd       vdd   sg13_lv_pmos  w=80u  l=0.5u   ng=8
 Ew1_d     w1_d          0            xota.tail  0  1
 Ew1_g     w1_g          0            xota.vsw   0  1
 Ew1_s     w1_s          0            xota.ny1   0  1
-XMw1      w1_d          w1_g         w1_s      vdd   sg13_lv_pmos  w=10u  l=0.13u  ng=2
+XMw1      w1_d          w1_g         w1_s      vdd   sg13_lv_pmos  w=27u  l=0.13u  ng=6
 Ew2_d     w2_d          0            xota.ns    0  1
 Ew2_s     w2_s          0            xota.ny2   0  1
-XMw2      w2_d          w1_g         w2_s      vdd   sg13_lv_pmos  w=10u  l=0.13u  ng=2
+XMw2      w2_d          w1_g         w2_s      vdd   sg13_lv_pmos  w=27u  l=0.13u  ng=6
 .save @n.xmtail.nsg13_lv_pmos[ids] @n.xmw1.nsg13_lv_pmos[ids] @n.xmw2.nsg13_lv_pmos[ids]
 
 * detector state at the phase-2 start of the last period, and its trip drive
