@@ -54,11 +54,15 @@ seqtb: deps
 flow: deps
 	$(PYTHON) flow/run_flow.py --workdir build/flow
 
-# The core's layout, drawn by script from the kit's PCells; never committed.
+# The core's layout, drawn by script from the kit's PCells; never committed. Each drawing prints the
+# wiring of its paired nets from signoff's extraction, and fails when a pair differs by over 5 %.
 # The kit's PCell library writes its modules to fixed names in the temporary folder and removes
 # them, so two KLayout runs at once (two faults' builds) break each other: each gets its own.
 layout: build/gds/ota.gds
-build/gds/ota.gds: layout/ota.py cells/ota.spice
+	$(SIGNOFF) extract signoff/ota.toml ota
+	$(PYTHON) scripts/paired_nets.py build/extracted/ota.spice --schematic cells/ota.spice
+
+build/gds/ota.gds: layout/ota.py layout/netlist.py cells/ota.spice
 	@mkdir -p build/gds
 	tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -t -r layout/ota.py \
 	    -rd netlist=cells/ota.spice -rd out=$@; status=$$?; rm -rf $$tmp; exit $$status
