@@ -26,6 +26,7 @@ SHARE_GAP   = 0.35                   # a pair's halves on one level: lanes this 
 TRACK_END   = 0.15                   # tracks ended this far
 PAIR_CLEAR  = 2.50                   # a pair's spine from a single net's
 SHIELD      = ["vss"]                # a level of its own in a channel, between blocks of pairs
+SPACE       = [None]                 # an empty level, between a gate and its own drain
 VIA         = 0.19                   # V1.a, Vn.a
 CONT        = 0.16                   # Cnt.a
 SLOT_MIN    = 1.50                   # room for three verticals in one device
@@ -53,9 +54,9 @@ ROWS = [
      "XCm1p XCsp XMPo1p XMcsp XMK1a XMIp XMEn/2 [dum:XMS1a/2 XMS1a XMR1a XMR1b XMS1b dum:XMS1b/2] "
      "XMEn/2 XMIn XMK1b XMcsn XMPo1n XCsn XCm1n"),
     ("nmos", 4.0, "vss",
-     "XMG2 XMGd [dum:XMDT/4 XMDT/2 XM30 XM29 XM31 XMDT/2 dum:XMDT/4] - XMG4"),
+     "XMG4 XMG2 XMGd [dum:XMDT/4 XMDT/2 XM30 XM29 XM31 XMDT/2 dum:XMDT/4] - - -"),
     ("pmos", 5.0, "vddb",
-     "XMY1 XMW1 XMramp XMpu XMG1 XM32 XM44 XM45 XM33 XMG3 XCb XMrs XMW2 XMY2"),
+     "XMY1 XMW1 XMramp XCb XMG3 XMG1 XM44 XM45 XM32 XM33 XMpu XMrs XMW2 XMY2"),
     ("pmos", 10.0, "vdd",
      "XMinvp XMbpp XMbpu XMbnp XMJ2p XMD2 "
      "[dum:XMT/2 XMT/2 XM1 XM2 XMT/2 dum:XMT/2] "
@@ -431,7 +432,8 @@ def levels(nets, reach, sides, under):
 
 def apart_from_drains(section, under=frozenset()):
     """The section's levels reordered so that no gate lies beside its own drain (Miller coupling),
-    with a shield where no other order serves. A pair (a, b) in under puts a's level below b's."""
+    with an empty level where no other order serves. A pair (a, b) in under puts a's level below
+    b's."""
     def clash(first, second):
         return any((a, b) in miller or (b, a) in miller for a in first for b in second)
 
@@ -442,7 +444,7 @@ def apart_from_drains(section, under=frozenset()):
         ready = ready or left
         pick = next((level for level in ready if not found or not clash(found[-1], level)), None)
         if pick is None:
-            found.append(SHIELD)
+            found.append(SPACE)
             pick = ready[0]
         found.append(pick)
         left.remove(pick)
@@ -487,7 +489,7 @@ def stack(kept_up):
                 shields[-1].append(level + pitch / 2)
             if len(names_here) == 2:
                 halves.update(names_here)
-            for net in names_here if names_here is not SHIELD else []:
+            for net in [] if names_here is SHIELD or names_here is SPACE else names_here:
                 tracks[net] = level + pitch / 2
             level += pitch
         channels.append(tracks)
