@@ -18,15 +18,16 @@ def um(text):
 # ------------------------------------------------------------------------------
 def read_netlist(path):
     """({name: model, pins, w, l, ng}, ports) of the first subcircuit in a SPICE file."""
-    lines = open(path).read().splitlines()
+    lines = []
+    for line in open(path).read().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
     heads = [i for i, line in enumerate(lines) if line.lower().startswith(".subckt")]
     if not heads:
         raise NetlistError(f"{path}: no .subckt")
-    ports = lines[heads[0]].split()[2:]
-    for line in lines[heads[0] + 1:]:
-        if not line.startswith("+"):
-            break
-        ports += line[1:].split()
+    ports = lines[heads[0]].split("$")[0].split()[2:]
     devices = {}
     for line in lines[heads[0] + 1:]:
         words = line.split("$")[0].split()

@@ -39,6 +39,12 @@ def test_pairs_from_names_then_from_alike_devices():
     assert netlist.pairs(devices) == [("fp", "fn"), ("outp", "outn"), ("ta", "tb"), ("inp", "inn")]
 
 
+def test_continued_line_is_one_device():
+    devices, ports = netlist.read_netlist(CORE)
+    assert devices["XMT"]["pins"] == ["tail", "vb", "vdd", "vdd"] and devices["XMT"]["l"] == 0.5
+    assert ports[-1] == "vss" and len(devices) == 17
+
+
 def test_contradicting_pairs_fail(tmp_path):
     path = tmp_path / "core.spice"
     path.write_text(CORE.read_text().replace("XCn   outn  fn", "XCn   outn  fp").replace("XCp   outp  fp", "XCp   outp  tail"))

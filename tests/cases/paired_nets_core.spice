@@ -4,7 +4,8 @@
 .subckt core inp inn outp outn vb vbn vdd vss
 XM1   fp    inp   tail  vdd  sg13_lv_pmos w=4u l=0.25u      $ input pair: paired through the sinks
 XM2   fn    inn   tail  vdd  sg13_lv_pmos w=4u l=0.25u
-XMT   tail  vb    vdd   vdd  sg13_lv_pmos w=4u l=0.5u
+XMT   tail  vb    vdd   vdd  sg13_lv_pmos
++ w=4u l=0.5u
 XMSp  fp    vbn   vss   vss  sg13_lv_nmos w=2u l=1u
 XMSn  fn    vbn   vss   vss  sg13_lv_nmos w=2u l=1u
 XMOp  outp  fp    vss   vss  sg13_lv_nmos w=1u l=0.25u
