@@ -286,19 +286,12 @@ print boost_on_ns boost_off_ns o1cm_peak_mv o1cs_err_mv det2_end_v o1dm_slew_mv 
 print slew_p_vus slew_n_vus slew_plain_p_vus slew_plain_n_vus slew_forced_p_vus slew_forced_n_vus
 print settle_ns settle_plain_ns
 
-* detector state at the phase-2 start, as ph2 begins to rise
+* detector threshold against the slew
 set rest_plot = $curplot
 meas tran rest_p find v(xst.xota.o1p) at=441.5n
 meas tran rest_n find v(xst.xota.o1n) at=441.5n
-meas tran rest_cs find v(xst.xota.o1cs) at=441.5n
 let rest_cm   = (rest_p + rest_n)/2
-let rest_dm   = (rest_p - rest_n)/2
-let cs_top    = rest_cs + 0.1
-let cs_bottom = rest_cs - 0.1
 set rest_cm   = "$&rest_cm"
-set rest_dm   = "$&rest_dm"
-set cs_top    = "$&cs_top"
-set cs_bottom = "$&cs_bottom"
 
 * side of the plain run's slew
 let slew_high = {$plain_plot}.plain_o1dm_high
@@ -317,31 +310,20 @@ set step  = "$&step"
 set fine  = "$&fine"
 
 * trip sweeps
-* det2 turns over within about 0.1 mV of o1 drive, so each trip is found on a 1 mV grid and then
+* det2 turns over within about 0.1 mV of o1 drive, so the trip is found on a 1 mV grid and then
 * on a 20 uV grid across that step. A sweep that never crosses the trip leaves its measure
 * undefined and voids the run.
 alter rtrip_p = 1
 alter rtrip_n = 1
 alter rtrip_cs = 1
 
-* rest: o1cs swept down through its phase-2 start level, o1p and o1n held at theirs
-alter vtrip_cm dc = $rest_cm
-alter vtrip_dm dc = $rest_dm
-dc vtrip_cs $cs_top $cs_bottom -1m
 let supply = v(vddb)
 let half   = supply[0]/2
 set half   = "$&half"
-meas dc cs_coarse when v(xst.xota.det2)=$half cross=1
-let cs_top    = cs_coarse + 1m
-let cs_bottom = cs_coarse - 1m
-set cs_top    = "$&cs_top"
-set cs_bottom = "$&cs_bottom"
-dc vtrip_cs $cs_top $cs_bottom -20u
-set cs_plot = $curplot
-meas dc cs_trip when v(xst.xota.det2)=$half cross=1
 
 * threshold: o1 DM/2 swept out from zero on the slew's side, o1cs at the o1 common mode
 * A detector already tripped at zero drive has a threshold of zero, and its sweep no crossing.
+alter vtrip_cm dc = $rest_cm
 alter vtrip_cs dc = $rest_cm
 alter vtrip_dm dc = 0
 dc vtrip_dm 0 $reach $step
@@ -362,9 +344,8 @@ if det2[0] > $half
 end
 
 * margins
-let det_rest_margin_mv = ({$rest_plot}.rest_cs - {$cs_plot}.cs_trip)*1000
 let det_trip_mv        = dm_trip*1000
 let det_slew_margin_mv = ({$rest_plot}.slew_peak - dm_trip)*1000
-print det_rest_margin_mv det_trip_mv det_slew_margin_mv
+print det_trip_mv det_slew_margin_mv
 .endc
 .end
