@@ -150,8 +150,8 @@ XMY1    ny1   vbpl   vddb vddb sg13_lv_pmos w=80u l=0.5u ng=8    $ tail boost 16
 XMW1    tail  vsw    ny1  vddb sg13_lv_pmos w=27u l=0.13u ng=6
 XMY2    ny2   vbpl   vddb vddb sg13_lv_pmos w=80u l=0.5u ng=8    $ cascode-stage boost 160 uA
 XMW2    ns    vsw    ny2  vddb sg13_lv_pmos w=27u l=0.13u ng=6
-XM44    k44   inp    ns   vddb sg13_lv_pmos w=27u l=0.25u ng=3    $ steering pair; wider raises the boosted crossover
-XM45    k45   inn    ns   vddb sg13_lv_pmos w=27u l=0.25u ng=3
+XM44    k44   inp    ns   vddb sg13_lv_pmos w=27u l=0.5u ng=3    $ steering pair; 0.5 um keeps its gm from raising the boosted crossover
+XM45    k45   inn    ns   vddb sg13_lv_pmos w=27u l=0.5u ng=3
 XMK44   k44   k44    vss  vss  sg13_lv_nmos w=13.5u l=0.5u ng=2  $ inp side pulls from xn
 XMX44   xn    k44    vss  vss  sg13_lv_nmos w=13.5u l=0.5u ng=2
 XMK45   k45   k45    vss  vss  sg13_lv_nmos w=13.5u l=0.5u ng=2  $ inn side pulls from xp
