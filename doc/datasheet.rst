@@ -436,10 +436,11 @@ commit d299c28.
 9 Layout
 ========
 
-The ota is drawn by layout/ota.py from the kit's PCells: 100.6 × 225.9 µm, 22721 µm² against a
+The ota is drawn by layout/ota.py from the kit's PCells: 106.0 × 234.2 µm, 24808 µm² against a
 budget of 0.03 mm², DRC clean in the kit's KLayout decks (density and antenna rules not run), LVS
-matched (102 devices, 21 ports), 1275 fF of extracted wiring (`signoff run signoff/ota.toml`, CI
-run of b889f96).
+matched (102 devices, 21 ports), 1319 fF of extracted wiring (`signoff run signoff/ota.toml` on
+802b5c4). Each row is mirrored about the centre line, and the two nets of every pair carry the same
+extracted wiring within 1.5 % (`make layout` on 802b5c4).
 
 .. figure:: ota_layout.png
 

@@ -129,7 +129,7 @@ the drawing.
        12 mV static, study runs of the boost-window note); threshold 21 to 26 mV of o1 DM/2 by the mirror
        ratio M = 2.85 and sigma 6.1 mV (DC sweep of the detector alone, 30 seeds at typ),
        so the 4 sigma stack does not fit at slow_cold, and the rows under mismatch stand instead;
-       M29 to M31 drawn common-centroid in halves with dummies at both ends (layout/ota.py)
+       M29 on the centre line between M30 and M31, with dummies at both ends (layout/ota.py)
      - idle boost_pct, 20 samples; settle under 8 samples at typ and fast; det2_end_v; lvs of
        signoff/ota.toml
    * - R16
@@ -256,9 +256,9 @@ the drawing.
 ============
 
 layout/ota.py draws the ota from the kit's PCells in nine rows with a routing channel between each
-pair of rows. Every device is placed in the same orientation, and every row is centred on one
-vertical centre line. Table 2 lists the rows from the bottom as the script places them; distances
-are between device centres in the drawing of a2f6e1b, which later commits leave unchanged.
+pair of rows. Every row is mirrored about one vertical centre line: the devices right of it are
+drawn as mirror images, and a device that carries one net of a pair has its partner at the mirrored
+place. Table 2 lists the rows from the bottom as the script places them, in the drawing of 802b5c4.
 
 .. list-table:: Table 2. Rows of the drawn core
    :header-rows: 1
@@ -272,49 +272,53 @@ are between device centres in the drawing of a2f6e1b, which later commits leave 
      - XCcp and XCcn either side of the centre line
    * - 1
      - sinks, NMOS cascodes, class-AB pull-downs, steering mirrors
-     - mirrored order, the sinks side by side at the centre
+     - the sinks side by side at the centre with dummies; the rest mirrored
    * - 2
      - top sources, PMOS cascodes, class-AB pull-ups and their diodes, CMFB2's integrator outputs,
        the PMOS of the equaliser and of the o1cs refresh, the o1cs tie, power-down switches
-     - mirrored order but for the equaliser and the o1cs tie at the centre; each diode beside its
-       pull-up; the top sources 24 µm apart with the o1cs devices and the equaliser between them
+     - the top sources side by side at the centre with dummies, the equaliser's halves either side,
+       then the refresh switches and the PMOS cascodes; the o1cs tie at the left end
    * - 3
      - CMFB1, Cm1, Cs, the NMOS of the equaliser and of the o1cs refresh, the inverted copies,
        power-down switches
-     - Cm1 and Cs either side of the equaliser; CMFB1 not mirrored (XMK1a XMK1b XMS1a on the left,
-       XMS1b XMR1a XMR1b on the right), so XMS1a sits 32 µm from its partner XMR1a with both Cs,
-       three switches and XMS1b between them
+     - CMFB1 at the centre with dummies (XMS1a XMR1a XMR1b XMS1b), the equaliser's halves and the
+       inverted copies either side, Cs and Cm1 at the ends
    * - 4
      - detector NMOS and tail, the gain stage's and inverter's NMOS
-     - M29 to M31 common-centroid (below)
+     - the detector at the centre with dummies (below); the gain stage's and inverter's NMOS on
+       the left
    * - 5
      - dynamic sources, steering pair, detector mirror, Cb, the gain stage's and inverter's PMOS,
        vsw restore, ramp and pull-up (all on vddb)
-     - the dynamic sources and the steering pair in mirrored order either side of the mirror, Cb
-       and the gain stage; Cb right of the centre line
+     - the steering pair at the centre, the detector's mirror right of it and the gain stage and
+       inverter left of it, Cb opposite the pull-up, the dynamic sources at the ends
    * - 6
      - input pair and tail, CMFB1's diode, CMFB2's diode and its copies, the integrator's load,
        the PMOS of the enable inverter and bias switches
-     - the input pair common-centroid (below), its centre 4 µm right of the centre line
+     - the input pair at the centre with dummies (below), CMFB2's copies either side
    * - 7
      - CMFB2's pairs, tails and fixed sinks, the NMOS of the enable inverter and bias switches
-     - each CMFB2 pair side by side; not mirrored
+     - CMFB2's sense pairs and tails at the centre with dummies (XMS3 XMS2 XMK2 XMK3 XMR2 XMR3),
+       the fixed sinks either side
    * - 8
      - CMFB2's resistors and C3
-     - mirrored order, C3 on the centre line
+     - XRcp and XRcn either side of C3 on the centre line
 
 These review points of a matched analog core are drawn into it:
 
-- the input pair common-centroid, ABBA twice in quarters of each device with the tail's two halves
-  at the centre and a dummy at each end; no other net's lane crosses the pair;
-- M29, M30 and M31 common-centroid in halves (M30 M29 M31 M31 M29 M30) with dummies at both ends
-  and the detector's tail in halves either side;
+- the input pair side by side, XM1 left and XM2 right of the centre line, between the tail's
+  halves, with a dummy at each end; no other net's lane or spine crosses the pair. It is not
+  common-centroid, so a linear gradient across it is not cancelled;
+- M30, M29 and M31 side by side between the halves of the detector's tail, M30 and M31 mirrored,
+  with dummies at both ends;
+- each pair's wiring mirrored: equal within 1.5 % in the extraction of 802b5c4 (o1p 96.1 fF
+  against o1n 97.3 fF, xp and xn 25.3 fF), and the detector's nodes see o1p and o1n alike (det
+  0.35 fF from each); doc/notes/layout-wiring.md, section 5, gives the table and the runs;
 - substrate ties along every NMOS row and well ties along every PMOS row, and a ring of substrate
   ties around the core;
-- the wiring of the detector's nets kept in one channel, and each MIM's bottom plate on its driven
-  net; doc/notes/layout-wiring.md gives the runs that set these.
+- the detector's nets kept in one channel, no gate's track beside its own drain's, and each MIM's
+  bottom plate on its driven net.
 
-Not drawn symmetric: the spines of the two sides are placed one net at a time, so the wiring loads
-of a pair differ (o1p 91 fF against o1n 108 fF, xp 21 fF against xn 29 fF: extracted, the pex
-of signoff/ota.toml on the drawing of a331c56). drc, lvs and pex run in signoff/ota.toml; layout/rules.py checks LU.b and the
-wide-line spacing (`make rules`).
+`make layout` prints each pair's extracted wiring and fails when a pair differs by more than 5 %.
+drc, lvs and pex run in signoff/ota.toml; layout/rules.py checks LU.b and the wide-line spacing
+(`make rules`).

@@ -230,15 +230,18 @@ dynamic sources, the eq switches) from the kit's PCells sg13_lv_nmos, sg13_lv_pm
 rhigh, one at a time, and joins them with straight wires of its own: Metal2 bars across each
 device, Metal3 lanes up or down to a channel between rows, Metal4 tracks along the channel and
 Metal3 spines between channels. Device sizes and nets are read from cells/ota.spice; the rows and
-their order are typed in the script. The input pair and the detector are common-centroid with
-dummies, each row is mirrored about one centre line, and ties surround the core (the review of the
-drawing is section 2 of doc/design_review.rst). `make layout` writes build/gds/ota.gds; no GDS is
-committed. doc/ota_layout.png is drawn from it by scripts/plot_layout.py (`make doc/ota_layout.png`).
+their order are typed in the script. Each row is mirrored about one centre line: a device that
+carries one net of a pair has its partner at the mirrored place, the pairs climb at mirrored
+columns, each matched group is centred in its row with dummies, and ties surround the core (the
+review of the drawing is section 2 of doc/design_review.rst). `make layout` writes build/gds/ota.gds
+and prints the extracted wiring of every pair (scripts/paired_nets.py), failing when a pair differs
+by more than 5 %; no GDS is committed. doc/ota_layout.png is drawn from it by scripts/plot_layout.py
+(`make doc/ota_layout.png`).
 
 ![ota layout](doc/ota_layout.png)
 
-Area: 22721 µm² (0.0227 mm², budget 0.03 mm²), 100.6 × 225.9 µm, the figure ota.area_um2 of the
-`signoff run signoff/ota.toml` on commit a331c56 named below. signoff/ota.toml, of kind analog, runs the kit's DRC, LVS
+Area: 24808 µm² (0.0248 mm², budget 0.03 mm²), 106.0 × 234.2 µm, the figure ota.area_um2 of
+`signoff run signoff/ota.toml` on 802b5c4. signoff/ota.toml, of kind analog, runs the kit's DRC, LVS
 and the parasitic extraction (capacitance only) on it and the settling row on the extracted core
 at the four corners; layout/rules.py is the project's own check of LU.b and the wide-line spacing
 (`make rules`, in CI).
@@ -246,7 +249,8 @@ at the four corners; layout/rules.py is the project's own check of LU.b and the 
 ## 7 Repository
 
 - cells/ — SPICE subcircuits, a reason beside each size
-- layout/ — ota.py (the core's layout script), rules.py (the project's LU.b and wide-spacing check)
+- layout/ — ota.py (the core's layout script), netlist.py (the schematic's devices and paired nets),
+  rules.py (the project's LU.b and wide-spacing check)
 - benches/ — ngspice decks (env.inc: clocks, next-stage load, reference source, step guard; amplify.inc: the
   stage held in its amplify phase, for loop and noise; sequence.inc: the settle sequence;
   returnmap_*.sp and returnmap.toml: the loops of the return-map tool; wake_seq_cosim.inc: the
@@ -261,9 +265,10 @@ at the four corners; layout/rules.py is the project's own check of LU.b and the 
   the continuous phase), spectrum.py (SFDR of a coherent record),
   model_bench.py (the model's bench), seqtb.py (the sequencer's benches), records.py (the long
   records), results_table.py (the datasheet's results table), plot_boost.py and plot_datasheet.py
-  (the datasheet's curves), plot_layout.py (the layout's picture), bench_times.py (CI's bench
-  times), crossings.py (the crossings run), steps.py (the step sweep), mismatch.py (the mismatch
-  runs), signoff_runs.py (rows of a configuration, netlists of a run)
+  (the datasheet's curves), plot_layout.py (the layout's picture), paired_nets.py (the paired nets'
+  wiring), noise_held.py (the noise that the next stage holds), bench_times.py (CI's bench times),
+  crossings.py (the crossings run), steps.py (the step sweep), mismatch.py (the mismatch runs),
+  signoff_runs.py (rows of a configuration, netlists of a run)
 - crossings/ — the configuration of the corner crossings, run by `make crossings` outside CI
 - signoff/ — the configurations (furrow-slew.toml for the stage, ota.toml for the drawn core), the
   locked limits' copies, pending

@@ -27,9 +27,10 @@ first cut's 80 µA tail (plain step of 4.4 ns), or the thesis's regime, in which
 the plain slew slower and the boost carries the large steps. The second was taken. Table 1 gives
 the sizes that set it.
 
-Table 1. First stage and boost against the first cut.
+Table 1. First stage and boost of the first round against the first cut (section 8 gives the second
+round).
 
-| Quantity | First cut | Now | Reason |
+| Quantity | First cut | First round | Reason |
 |---|---|---|---|
 | Tail current | 80 µA | 40 µA | slower plain slew, lower power |
 | Cc | 0.60 pF | 0.72 pF | margin with the boost forced on |
@@ -77,25 +78,59 @@ mirror diodes through a proportional path and an integrator. The resistors cost 
 
 ## 5 Gain
 
-A0 is 69 dB at typ, 63 at slow, 65 at slow_cold and 73 at fast (CI, bench loop), against a budget
-of 74 dB. The shortfall comes from the halved tail and class-AB current. Its cost is a static gain
-error of 1/(A0·β), 0.16 % at slow with β = 0.43, which leaves the outputs about 1 mV short of a
-full-scale sample. The transfer rows (0.25 % of 1.2 V) hold it with margin, and the settling row
-compares against the same stage after a long phase, so the static error cancels there. The
-real-number model must carry this A0 per corner, because its agreement row compares end-of-phase
-errors at 0.05 % of full scale. Folding sinks of 120 µA gave 70 to 79 dB but starved the boost at
-slow (doc/notes/boost-window.md).
+A0 is 66 dB at typ, 63 at slow, 67 at slow_cold and 67 at fast, and 54 to 55 dB at ff 85 C
+(bench loop, extracted ota, `signoff run` on the working tree of 38b5896), against a budget of
+74 dB. The second round's sinks run at four times the current density of the first round's, so
+their output resistance is lower; the first round had 69, 63, 65 and 73 dB. The cost is a static
+gain error of 1/(A0·β), 0.17 % at slow with β = 0.43, which leaves the outputs about 1 mV short of a
+full-scale sample. The transfer rows (0.25 % of 1.2 V) hold it, and the settling row compares
+against the same stage after a long phase, so the static error cancels there. At ff 1.08 V 85 C
+the transfer error came within a tenth of its row in the first round (doc/notes/crossings.md).
+The real-number model carries A0 per corner, because its agreement row compares end-of-phase
+errors at 0.05 % of full scale.
 
 ## 6 Cascodes and CMFB1
 
-- Two NMOS cascodes per side (fold, x, o1) with their own gate lines vbnc2 and vbnc. The x node is
-  the low-impedance point of the indirect compensation and stays isolated from the fold node.
+- One NMOS cascode per side (x, o1) on the gate line vbnc. x is the fold node and the low-impedance
+  point of the indirect compensation. The first round's second cascode (on vbnc2) is gone: its
+  0.13 V went to the sinks, which need 0.2 to 0.3 V at gm/I near 10 (section 8).
+- The sinks have a gate line of their own, vbns, from a diode at 4 uA/um, switched off by amp_en
+  like vbn. The other NMOS sources stay on vbn at 2 uA/um.
 - CMFB1 sets the PMOS top sources through NMOS pairs whose tails stay 0.3 V under o1; PMOS pairs
-  had no room at 1.08 V (doc/notes/cmfb1.md). 150 fF Miller capacitors from cm1o to o1p/o1n set
-  the loop's dominant pole.
+  had no room at 1.08 V (doc/notes/cmfb1.md). Its diode is 1/34 of a top source, so the loop
+  balances at the top sources' 340 uA. 490 fF Miller capacitors from cm1o to o1p/o1n set the loop's
+  dominant pole; 150 fF left 33 deg once the top sources grew.
 
 ## 7 Power-down
 
 amp_en opens the ota's local copies of vbp and vbn with short-L pass gates and pulls o1, cm1o, the
 output mirror gates and the CMFB2 integrator to the rails that turn their devices off. bias cuts
 iref from its diode and pulls iref to vdd.
+
+## 8 Second round: noise
+
+The first round's amplifier made 260 uV rms at the input (held by the next stage, typ), three times
+the kT/C of the sampling capacitors, because its fold had nine times the input pair's gm. The
+second round takes the noise from a larger Cc at the same crossover and a fold at lower gm/I
+(doc/notes/noise.md). Table 2 gives the first stage against the first round.
+
+Table 2. First stage of the second round.
+
+| Quantity | First round | Second round | Reason |
+|---|---|---|---|
+| Tail current | 40 uA | 160 uA | gm1 for a 4 x Cc at the same crossover |
+| Input pair | 40/0.25 um | 160/0.25 um | weak inversion at 80 uA a side |
+| Cc | 0.72 pF | 2.9 pF | noise goes as 1/Cc at a held crossover |
+| Sinks | 160 uA at 2 uA/um, gm/I 13.6 | 420 uA at 4 uA/um, gm/I near 10 | lower n_f within the room under o1 |
+| Top sources | 60/0.5 um, gm/I 8.7 | 96/1 um, gm/I 6, 0.4 V across | lower n_f; vbpc lowered to vdd - 1.05 V |
+| Dynamic sources | 1.5 x tail each | 1 x tail each | the fold must carry r/2 x tail on the rising side |
+| Steering pair | 10/0.25 um | 27/0.5 um | its gm lifted the boosted crossover at ff 85 C |
+| Cb, ramp | 150 fF, 8 uA | 580 fF, 24 uA | the wider dynamic switches load vsw |
+
+The noise held at the next stage falls from 195 to 261 uV to 82 to 125 uV over the four corners,
+and with kT/C the total is 117 to 151 uV against the 170 uV of the noise row (noise bench,
+extracted ota, doc/notes/noise.md, Table 3). The untrimmed offset sigma falls with the fold's gm
+from 5.0 to 2.4 mV (bench offset, 30 samples at typ, extracted ota, `signoff run` on the working
+tree of 38b5896, which stopped before its end). Active power rises from 0.80 to 1.41 mW at typ in
+the same run, inside the 2.4 mW that the architecture allows the second round.
+

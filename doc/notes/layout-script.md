@@ -19,6 +19,11 @@ GDS, and fixed in layout/ota.py.
    shorted. Fix: the two terminals' lanes leave on either side of their strip.
 5. The Metal1 of an rhigh end is 0.26 um high (V1.c1): vias are placed at the PCell's contact
    centres, with a pad of their own.
+6. Two lanes of one net, one from the row below and one from the row above, met their track
+   0.28 um apart in the mirrored drawing (M3.b, and V3.b with vias 0.09 um apart). Fix: such lanes
+   are joined at the track by a short Metal3 bridge and share one via.
+7. A clock that reached one channel only got a spine 0.4 um long on the edge (M3.d). Fix: a clock
+   or supply climbs an edge only when it reaches two channels or more.
 
 ## 2 Two drawings at once break each other
 - Seen: in a `signoff run signoff/furrow-slew.toml --release` on the working tree after 844bebf, the

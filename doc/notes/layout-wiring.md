@@ -78,3 +78,110 @@ against 3.96, boost_off 13.07 against 13.24 ns. A check of the sink XMSn alone (
 23 % less drain capacitance at 1 to 100 MHz in the kit's model: ng is not a plain sum of fingers
 there. A shortcut that moves rows, one of them pending, is not used; the merge stays out of the
 flow.
+
+## 5 Paired nets drawn mirrored
+
+The extracted wiring of a pair differed by up to 34 % in the drawing of 36e01e0 (xp 21.0 fF against
+xn 29.4 fF, o1p 90.7 against o1n 108.3). The rows were mirrored by name only: each spine was placed
+one net at a time, a device's lanes lay in the same order on both sides, and CMFB1, the equaliser
+and the o1cs devices were not mirrored at all. The detector's shared nodes saw the two halves
+unequally too (det 0.56 fF from o1p against 3.06 fF from o1n), and the eq and eqb wiring left o1cs
+7.6 to 10.3 mV under the o1 common mode.
+
+The script now draws the pairs as mirror images:
+
+- every row is mirrored about the centre line, and a device that carries a paired net has its
+  partner at the mirrored place, drawn as its mirror image (source and drain traded where the
+  partner has them the other way round); the script stops on a row that breaks this, and an empty
+  slot (`-`) keeps a row mirrored where a single device has no partner opposite;
+- each matched group is centred in its row with a dummy at both ends: the sinks, the top sources,
+  CMFB1 (XMS1a XMR1a XMR1b XMS1b), the detector (XM30 XM29 XM31 between the halves of XMDT), the
+  input pair (XM1 XM2 between the halves of XMT) and CMFB2's sense pairs with their tails;
+- the equalisers are drawn in two halves with source and drain traded, and a switch between the two
+  nets of a pair has its gate lane between them (o1p to o1n fell from 20.0 to 5.3 fF);
+- a pair climbs from channel to channel at mirrored columns, at least 2.5 µm from any other net's
+  spine, and in each channel it shares one level when its halves keep to their own sides, or else
+  takes two levels about a vss shield; vss shields also part the pairs from the other nets;
+- no gate's level lies beside its own drain's, and levels are ordered so that lanes from the rows
+  above and below do not meet before a net is sent to another channel.
+
+The pairs come from the schematic (layout/netlist.py): two devices of the same model and size whose
+names differ only in a last p and n, or a and b, pair the nets they differ in, and two alike devices
+that differ in a known pair and otherwise only in unpaired nets pair those too (the input pair and
+the steering pair). `make layout` extracts the drawing (`signoff extract signoff/ota.toml ota`) and
+prints scripts/paired_nets.py's table; it fails when a pair differs by more than 5 %.
+
+The paired nets of the extracted ota before and after are listed below (extracted wiring, fF, from
+`make layout`; before on 36e01e0, after on 802b5c4).
+
+| Pair | 36e01e0 | Difference | 802b5c4 | Difference |
+|---|---|---|---|---|
+| fp / fn | 54.9 / 52.0 | 5.6 % | 38.8 / 38.2 | 1.5 % |
+| xp / xn | 21.0 / 29.4 | 33.5 % | 25.3 / 25.3 | 0.0 % |
+| o1p / o1n | 90.7 / 108.3 | 17.7 % | 96.1 / 97.3 | 1.2 % |
+| pp / pn | 18.3 / 18.6 | 1.5 % | 16.8 / 16.8 | 0.2 % |
+| outp / outn | 23.2 / 23.4 | 1.1 % | 28.1 / 28.1 | 0.2 % |
+| dp / dn | 48.3 / 47.9 | 0.9 % | 53.6 / 53.1 | 0.8 % |
+| t1a / t1b | 20.3 / 17.2 | 16.2 % | 11.5 / 11.5 | 0.1 % |
+| senp / senn | 2.0 / 2.4 | 20.0 % | 2.3 / 2.3 | 0.4 % |
+| j3p / j3n | 24.4 / 22.8 | 6.8 % | 23.9 / 23.8 | 0.4 % |
+| inp / inn | 23.8 / 23.2 | 2.4 % | 9.3 / 9.2 | 0.6 % |
+| k44 / k45 | 35.8 / 35.8 | 0.1 % | 35.3 / 35.5 | 0.6 % |
+
+The detector has no pair of its own: its two sides are o1p and o1n, which meet at o1cs (through Cs
+and the refresh switches), det and dtl. The table's second part gives each half's coupling to such a
+node; the rows of the detector are listed below (fF).
+
+| Node | 36e01e0, from o1p / o1n | 802b5c4, from o1p / o1n |
+|---|---|---|
+| o1cs | 11.18 / 11.04 | 8.99 / 9.25 |
+| det | 0.56 / 3.06 | 0.35 / 0.35 |
+| dtl | 1.08 / 2.96 | 0.90 / 0.84 |
+| ampb | 5.73 / 0.68 | 0.52 / 0.60 |
+
+The input pair is no longer common-centroid. Drawn ABBA twice, which is also mirrored, it put fp
+and fn across the centre line, on two levels between three shields in the channel above it (fp 64 fF
+against 46 fF side by side, working tree after 36e01e0). A linear gradient across the pair is not
+cancelled now; the mismatch rows draw random mismatch only.
+
+### 5.1 The boost of the first mirrored drawing
+
+The first mirrored drawing (working tree after 36e01e0) lost the boost: boost_ratio_p 2.19 at typ
+against 3.07. Two causes, each found by the same deck run again with the wiring of named nets
+deleted:
+
+- det lay beside detb in channel 4 (4.6 fF across the gain stage's XMG1, whose gain multiplies it);
+  with the wiring of det, d29, dtl, detb and det2 removed the ratio was 4.06. The levels now keep a
+  gate apart from its own drain;
+- detb ran 28 µm between the gain stage's NMOS at both ends of the detector's row; removing detb
+  alone gave 4.03 from 2.63. The gain stage and its inverter now sit on one side (detb 9.4 fF, det
+  9.1 fF).
+
+Without the 7.6 to 10.3 mV that the old wiring put between o1cs and the o1 common mode, the detector
+trips at its designed threshold, so it trips later than the old drawing's did for the same wiring.
+
+### 5.2 The stage before and after
+
+The stage's rows on the two drawings are listed below, each from `signoff sim` of
+signoff/furrow-slew.toml with `--samples 0` on a copy of the commit (extracted ota, the other blocks
+schematic).
+
+| Row or figure | Corner | 36e01e0 | 802b5c4 |
+|---|---|---|---|
+| boost_ratio_p / n | typ | 3.07 / 3.98 | 3.29 / 4.07 |
+| boost_ratio_p / n | slow | 2.50 / 3.04 | 2.69 / 3.28 |
+| boost_ratio_p / n | slow_cold | 2.66 / 2.36 | 3.14 / 2.80 |
+| boost_ratio_p / n | fast | 3.32 / 4.32 | 3.28 / 4.24 |
+| o1cs_err_mv | typ, slow, slow_cold, fast | -9.0, -7.8, -7.6, -10.3 | 0.10, -0.20, 0.02, 0.38 |
+| settling (%) | worst of four | 0.0097 (slow) | 0.0042 (slow_cold) |
+| pm_cm2 (deg) | fast, typ | 53.4, 62.4 | 55.3, 64.4 |
+| pm_diff_boost (deg) | fast, typ | 51.3, 53.1 | 51.6, 53.3 |
+| pm_cm1 (deg) | fast, typ | 78.4, 84.9 | 76.0, 82.8 |
+| ota.area_um2 | | 22721 | 24808 |
+
+pm_cm2 gained from cmx and c2s, the nets its loop is most sensitive to: in the loop run at fast on
+the working tree after 36e01e0, removing the wiring of cmx (11.5 fF, with senp and senn) gave 5.6 deg
+more and that of c2s (20.3 fF) 6.2 deg more. XRcp and XRcn now meet at the centre line either side
+of C3 (cmx 6.9 fF), and XMD2 sits beside the input pair (c2s 20.4 fF).
+The core grew from 100.6 × 225.9 to 106.0 × 234.2 µm: the supplies climb both edges, and the
+shields take room in the channels.

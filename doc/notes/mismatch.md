@@ -51,31 +51,28 @@ missing, or a figure missing or no number in any sample).
 
 ## 3 Results
 
-The full run has not been made yet. Tables 3 and 4 give the script's first runs on commit a5face8,
-with 2 samples each (`--bench idle --samples 2` and `--bench loop --samples 2`, `--jobs 2`), the
-ota extracted and bias, phdrv and tg schematic.
+The full run has not been completed on the second-round stage. One run was started on commit
+ca2bd1b (the second-round schematic, drawn and extracted, before the steering pair went to 0.5 um
+in 34e6076) with `--jobs 3` beside a `signoff run`. It finished settle at typ with 30 samples and
+finished 8 of the 30 samples of settle at fast before it was stopped to free the machine for the
+release runs; idle and loop were not run. Table 3 gives the figures that it read from the samples'
+logs (extracted ota; bias, phdrv and tg schematic).
 
-Table 3. idle at typ, 2 samples.
+Table 3. settle, second-round stage at ca2bd1b.
 
-| Row | Limit | Min | Max | Mean | Sigma | Worst (sample) | Missed |
-|---|---|---|---|---|---|---|---|
-| boost_iq | ≤ 5 % | 4.012 | 4.116 | 4.064 | 0.0737 | 4.116 (2) | 0 of 2 |
-| boost_iq_mismatch | ≤ 5 % | 4.012 | 4.116 | 4.064 | 0.0737 | 4.116 (2) | 0 of 2 |
+| Figure | Row limit | typ, 30 samples and nominal: min to max | typ: mean, sigma | fast, 8 samples and nominal: min to max |
+|---|---|---|---|---|
+| error_pct | at most 0.1 | 0.0035 to 0.0128 | 0.0098, 0.0020 | 0.0091 to 0.0140 |
+| boost_ratio_p | at least 2.5 | 2.95 to 3.91 | 3.56, 0.32 | 3.15 to 4.02 |
+| boost_ratio_n | at least 2.5 | 3.13 to 3.69 | 3.45, 0.12 | 3.24 to 3.71 |
+| boost_off_ns | at most 20 | 15.2 to 18.7 | 16.7, 0.74 | 14.0 to 16.0 |
+| o1cs_err_mv | within ±1 (nominal corners) | 0.21 to 1.02 | 0.55, 0.23 | 0.34 to 1.03 |
+| det_trip_mv | none | 13.2 to 38.3 | 26.1, 6.4 | 13.0 to 32.4 |
+| det_slew_margin_mv | 3 sigma above 0 | 52.0 to 113.7 | 85.8, 15.1 | 68.6 to 107.6 |
 
-Table 4. loop at fast, 2 samples.
-
-| Row | Limit | Min | Max | Mean | Sigma | Worst (sample) | Missed |
-|---|---|---|---|---|---|---|---|
-| pm_diff | ≥ 55 deg | 73.4 | 74.52 | 73.96 | 0.79 | 73.4 (2) | 0 of 2 |
-| pm_cm1 | ≥ 50 deg | 78.2 | 78.59 | 78.39 | 0.275 | 78.2 (1) | 0 of 2 |
-| pm_cm2 | ≥ 50 deg | 56.01 | 57.96 | 56.98 | 1.38 | 56.01 (2) | 0 of 2 |
-| pm_diff_boost | ≥ 55 deg | 50.73 | 53.33 | 52.03 | 1.84 | 50.73 (2) | **2** of 2 |
-| pm_cm1_boost | ≥ 50 deg | 78.78 | 79.25 | 79.02 | 0.333 | 78.78 (1) | 0 of 2 |
-| pm_cm2_boost | ≥ 50 deg | 56.41 | 58.45 | 57.43 | 1.44 | 56.41 (2) | 0 of 2 |
-| pm_diff_mismatch | ≥ 55 deg | 73.4 | 74.52 | 73.96 | 0.79 | 73.4 (2) | 0 of 2 |
-| pm_cm1_mismatch | ≥ 50 deg | 78.2 | 78.59 | 78.39 | 0.275 | 78.2 (1) | 0 of 2 |
-| pm_cm2_mismatch | ≥ 50 deg | 56.01 | 57.96 | 56.98 | 1.38 | 56.01 (2) | 0 of 2 |
-
-pm_diff_boost_hot was named and not held, since its runs are at 85 C. Both samples miss
-pm_diff_boost at fast, a row that signoff/pending already holds for its nominal figure (51.30° in
-the CI run of b889f96), so the loop run exited 1.
+Every sample met the settling row, the boost ratios and boost_off, and the boost fired in every
+sample (the first round lost it in one sample at typ and one at fast). The slewing margin's mean
+less three sigma is 40.5 mV at typ. o1cs stays within 1 mV of the o1 common mode in 29 of the 30
+samples at typ (1.02 mV in the other) and in 8 of the 9 runs at fast; its row holds the nominal corners
+only. boost_off reaches 18.7 ns, 1.3 ns inside its
+row. The 30-sample runs of idle and loop, and settle at fast, remain to be made on the last design.
