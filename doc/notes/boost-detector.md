@@ -67,13 +67,15 @@ The rest margin is taken on o1cs, M29's gate, because a detector tripped at rest
 which it trips (its excess current is even in the DM), while an o1cs level at which it trips exists
 on either side of the trip. It is read at the phase-2 start, as ph2 begins to rise and after eq has
 released o1 and o1cs, so it includes the refresh error of o1cs and the o1 DM that the stage
-develops in the non-overlap.
+develops in the non-overlap. It is a rest figure at zero input only: in settle a full-scale sample
+already drives o1 DM to about 30 mV before ph2 rises, and the detector is meant to trip there, so
+settle reads the threshold and the slewing margin alone (from 128ad03 on).
 
 Table 2 defines the figures.
 
 | Figure | Bench | Definition |
 |---|---|---|
-| det_rest_margin_mv | settle, idle | o1cs at the phase-2 start (441.5 ns in settle, 437.5 ns in idle) less the o1cs level at which the detector trips, with o1p and o1n held at their phase-2 start levels (positive when not tripped) |
+| det_rest_margin_mv | idle (settle before 128ad03) | o1cs at the phase-2 start (441.5 ns in settle, 437.5 ns in idle) less the o1cs level at which the detector trips, with o1p and o1n held at their phase-2 start levels (positive when not tripped) |
 | det_trip_mv | settle | o1 DM/2 at which the detector trips, swept out from zero on the side of the step's slew with o1cs at the o1 common mode of the phase-2 start (zero for a detector tripped at zero drive) |
 | det_slew_margin_mv | settle | peak o1 DM/2 of the plain run's step (vsw held at vddb) less det_trip_mv (positive when the slew exceeds the threshold) |
 | rest_dyn_ua | idle | peak current of XMW1 plus XMW2 from 250 to 500 ns at zero input |
@@ -100,3 +102,23 @@ typ). In settle the step follows within 2 ns, before det has fallen to its trip 
 fires on the step. At zero input it fires in every amplify phase. The boost_iq row does not see
 this, since boost_pct, an average over the period, stays at 3.4 to 4.4 % in the same idle runs
 against its 5 %.
+
+## 4 Second round
+
+In the second-round drawing (5b3f0f5 on, mirrored rows) o1cs no longer runs beside eq: its
+extracted coupling to eq fell from 2.7 fF against 0.6 fF to eqb, to below 1 fF either way, and
+o1cs sits within 0.7 mV of the o1 common mode at the four corners (settle, extracted ota). Table 4
+gives the figures on the working tree of 5b3f0f5 (typ, `--samples 0`), against Table 3's.
+
+| Figure | Table 3, typ | Second round, typ |
+|---|---|---|
+| settle o1cs_err_mv | −9.02 | +0.44 |
+| settle det_trip_mv | 26.77 | 26.42 |
+| settle det_slew_margin_mv | 50.48 | 89.59 |
+| idle det_rest_margin_mv | −3.40 | +5.72 |
+| idle rest_dyn_pct | 261 | 0.0008 |
+| idle boost_pct | 4.02 | 1.77 |
+
+At zero input the boost no longer fires, and a 0.05 V or 0.1 V step does not fire it at typ (make
+steps on the working tree of 34e6076, doc/notes/steps.md).
+

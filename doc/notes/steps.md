@@ -55,19 +55,21 @@ exiting with a status other than 0 or 1, a missing log or waveform, or a figure 
 
 ## 3 Results
 
-The full sweep has not been run yet. Table 3 gives the script's first run, at typ with two steps,
-`python3 scripts/steps.py --corner typ --step 0.1 --step 1.2 --jobs 2` on commit a5face8, with the
-ota extracted and bias, phdrv and tg schematic.
+The full sweep has not been run on the second-round stage. Table 3 gives a run at typ of three
+steps, `python3 scripts/steps.py --corner typ --step 0.05 --step 0.1 --step 0.3 --jobs 2` on the
+working tree of 34e6076 (the last design), with the ota extracted and bias, phdrv and tg schematic.
 
 | Corner | Step (V) | Polarity | Error (%) | Boost on (ns) | Boost off (ns) | Overshoot (mV) | Status |
 |---|---|---|---|---|---|---|---|
-| typ | 0.1 | falling | 0.002071 | – | – | – | met |
-| typ | 0.1 | rising | 0.004467 | 14.1 | 21.6 | 0.98 | **missed** (boost_off) |
-| typ | 1.2 | falling | 0.00165 | – | – | – | met |
-| typ | 1.2 | rising | 0.008917 | 3.8 | 13.1 | 66.71 | met |
+| typ | 0.05 | falling | 0.000373 | – | – | – | met |
+| typ | 0.05 | rising | 0.001271 | never | – | 0.00 | met |
+| typ | 0.1 | falling | 0.0000275 | – | – | – | met |
+| typ | 0.1 | rising | 0.001951 | never | – | 0.00 | met |
+| typ | 0.3 | falling | 0.003108 | – | – | – | met |
+| typ | 0.3 | rising | 0.002592 | 4.8 | 18.0 | 0.66 | met |
 
-The 0.1 V step fires the boost 14.1 ns into φ2, long after the output has slewed, and the boost
-ends at 21.6 ns, past the 20 ns of boost_off, as R27 of the design review reports. Its late current
-moves the settled output by about 1 mV (the overshoot column). The full-scale step overshoots its
-final value by 67 mV about 10 ns into φ2 and stays within 0.1 % of 1.2 V from 17.3 ns into the
-58.1 ns phase on (the deck's settle_ns).
+The small steps no longer fire the boost: with o1cs within 1 mV of the o1 common mode the detector
+sits 5.7 mV from its trip at rest (doc/notes/boost-detector.md, section 4). The 0.3 V step fires it
+4.8 ns into phase 2 and it ends at 18.0 ns, 2 ns inside boost_off. The first round's run at typ
+(commit a5face8) fired the boost on a 0.1 V step at 14.1 ns and ended it at 21.6 ns, past boost_off.
+The corners slow_cold, fast and ff 1.32 V 85 C, and the steps from 0.6 V up, remain to be run.
