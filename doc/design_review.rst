@@ -183,9 +183,10 @@ the drawing.
      - The detector's reference is 9 mV off on the drawn core (o1cs 7.6 to 10.3 mV under the o1
        common mode, CI run of 2de6557)
      - high
-     - Open: the next round of the amplifier balances or shields o1cs's coupling to eq and eqb
-     - project row o1cs_err (≤ 1 mV at every corner), built with that round; settle prints
-       o1cs_err_mv today
+     - The mirrored drawing of the second round keeps o1cs's lanes off eq's: its coupling to eq
+       fell from 2.7 fF to under 1 fF, and o1cs sits within 0.7 mV of the o1 common mode at the
+       four corners (settle, extracted ota, working tree of 5b3f0f5)
+     - project rows o1cs_err_low and o1cs_err_high (±1 mV) at every corner
    * - R24
      - "Correct output" in the wake row was 0.25 % of twice the input, static gain error included
      - high
@@ -209,24 +210,28 @@ the drawing.
    * - R27
      - The boost fires in every amplify phase, at any step, on the drawn core
      - high
-     - Open: the next round of the amplifier (o1cs within 1 mV, a threshold that a settled output
-       never reaches)
-     - idle's peak dynamic current at zero input and its project row, and the step sweep (`make
-       steps`), built with that round
+     - With o1cs within 1 mV the detector rests 5.7 mV from its trip (idle, typ): the boost no
+       longer fires at zero input (peak dynamic current 0.0008 % of the tail) nor on 0.05 and
+       0.1 V steps at typ (doc/notes/steps.md); the sweep's other corners are not run yet
+     - project rows rest_dyn (every corner) and rest_dyn_mismatch (20 samples at typ) on idle's
+       rest_dyn_pct; det_rest_margin_3sigma; `make steps`
    * - R28
      - The hot and low-supply crossings sit on or past the margins (pm_diff_boost 40.1° at ff
        1.32 V 85 C; A0 54.9 dB at ff 1.08 V 85 C)
      - high
-     - Open: the next round raises A0 and the boosted margin at the hot corners; the row
-       pm_diff_boost_hot stands in signoff/pending
-     - the crossings run after that round; row pm_diff_boost_hot
+     - The steering pair at 0.5 µm lifts the boosted margin at ff 1.32 V 85 C from 51.8° to 57.5°
+       on the extracted core (loop, working tree of 34e6076). A0 is not raised: the second round's
+       sinks run at four times the current density (A0 54 to 55 dB at ff 85 C, budget_a0). The
+       crossings are not run on the second round yet (crossings in signoff/pending)
+     - row pm_diff_boost_hot; `make crossings`
    * - R29
      - The fold cannot shed its current into the boost, so dynamic sinks do not buy noise
      - medium
-     - The dynamic-sink means is struck from the plan; the noise is to come from β²·gm1 and Cc in
-       the next round
-     - noise bench with its project row noise_total_uv, built with that round; budget_noise in
-       signoff/pending
+     - The dynamic-sink means is struck from the plan. The second round takes the noise from a
+       4 x Cc at the same crossover (tail 160 µA) and a fold at gm/I 6 and 10 (n_f 9.5 to 4.3);
+       the noise held by the next stage with kT/C is 117 to 151 µV against 170
+       (doc/notes/noise.md)
+     - noise bench in CI with its project row noise_total; budget_noise in signoff/pending
    * - R30
      - The CI budget does not hold what the next steps add (16465 s of bench time)
      - medium
@@ -248,9 +253,11 @@ the drawing.
    * - R33
      - Eight samples miss the threshold events (a boost that never fires in 1 of 30 samples)
      - high
-     - Open: `make mismatch` with 30 samples and 3σ rows on the detector's rest and slewing margins
-       and on pm_cm2 at fast come with the next round of the amplifier
-     - `make mismatch` and the 3σ rows, built with that round
+     - 3σ rows on the detector's rest margin (idle, 20 samples at typ), its slewing margin (settle,
+       8 samples at typ and fast) and pm_cm2 at fast. `make mismatch` ran settle at typ with 30
+       samples on the second round (every sample fired the boost and met every row); its fast,
+       idle and loop runs are not made yet (doc/notes/mismatch.md)
+     - `make mismatch`; rows det_rest_margin_3sigma, det_slew_margin_3sigma, pm_cm2_3sigma
 
 2 Drawn core
 ============
