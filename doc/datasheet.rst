@@ -241,8 +241,8 @@ of b889f96, extracted ota).
 7.1 Every row
 -------------
 
-Table 6 gives every row of the specification and of the project, from the CI run of b889f96
-(`signoff run signoff/furrow-slew.toml` in `.ci/run` on a clean clone). Typical is the row's worst
+Table 6 gives every row of the specification and of the project, from the release run of 34e6076
+(`signoff run signoff/furrow-slew.toml --release`). Typical is the row's worst
 figure at the typ corner (over its samples or start states), Worst is over every corner and sample
 that the row holds. The source says what was simulated: the analog rows use the extracted ota with
 bias, tg, phdrv and the switched-capacitor network as schematics (signoff's own table calls them
@@ -256,35 +256,33 @@ phase at 1 kHz, so an unstable loop prints a negative margin.
 7.2 Rows not met
 ----------------
 
-Four project rows and two stretch rows of the specification are missed, and stand in
-signoff/pending with their figures:
+One locked row, three project rows and one stretch row are missed in the release run of 34e6076,
+and stand in signoff/pending with their figures:
 
-- boost_ratio_p, 2.50 at slow (2.497), and boost_ratio_n, 2.36 at slow_cold, against 2.5: the boost's
-  speed-up over the plain slew on the extracted core (3.37 and 3.56 on the schematic). The wiring
-  of o1p and o1n costs it; four layout attempts are recorded in doc/notes/layout-wiring.md.
-- pm_diff_boost, 51.3° at fast, 53.1° at typ and 53.5° at slow, against 55°, and pm_diff_boost_hot,
-  40.2° at ff 1.32 V 85 C, against 55°: the differential loop's margin with the dynamic sources
-  forced on. With the boost firing only for a few ns of a large step, the stage still settles
-  within its row at every corner and under mismatch (settling ≤ 0.0142 %).
-- At the crossings of the specification's ranges (`make crossings` on 6cbfd1a, extracted ota), the
-  boost ratio (2.03 and 2.20) and the boosted differential margin (49.6°) miss their rows at ss
-  1.08 V 85 C with best-case passives, and the transfer error reaches 0.240 % at ff 1.08 V 85 C
-  (signoff/pending: crossings).
-- Outside CI, the output-stage common-mode loop has little gain at slow_cold (11 dB at 1 kHz, 2.3
-  to 30.8 dB over eight mismatch samples, none in sample 6 with the boost forced on), which no row
-  holds in CI (signoff/pending: cm2_gain_slow_cold).
-- offset_sigma, 4.98 mV against 3 mV, and sfdr_corners, 58.5 dBc at slow_cold against 62 dBc: stretch
-  rows, which gate nothing.
+- wake, 1057.4 ns at slow_cold (starts 3 to 5) against 1000 ns: two samples after the enable lie
+  0.15 % of 1.2 V from the settled run while the bias and the CM loops settle at the second round's
+  lower A0 (807.4 ns in the first round).
+- model_envelope, 21.1 dB at fast, 15.8 dB at typ and 13.1 dB at slow against 12 dB: the one-pole
+  model settles after its boost more slowly than the transistors, which overshoot and settle
+  within 1.6 mV 15 ns into φ2 (doc/notes/model.md, section 8).
+- det_rest_margin_3sigma, −2.8 mV against 0 (mean 5.1 mV over 20 samples at typ): the detector's
+  threshold spread against its rest margin. No sample fired the boost at zero input (rest_dyn_pct
+  at most 0.001 %).
+- pm_cm2_3sigma, 48.1° against 50° over 8 samples at fast (least sample 54.8°).
+- sfdr_corners, 58.3 dBc at slow_cold against 62 dBc: a stretch row, which gates nothing.
 
-Four budgets of the architecture are missed with no row behind them: A0 (68.5 dB at typ, 61.9 at slow,
-against 74), the boost's turn-on against the plain slew, the detector threshold's stack under
-mismatch, and noise (section 7.4).
+Outside CI, the crossings have not been run on the second round (signoff/pending: crossings), and
+the output-stage common-mode loop's gain at slow_cold was last measured on the first round
+(signoff/pending: cm2_gain_slow_cold). Four budgets of the architecture are missed with no row
+behind them: A0 (65.7 dB at typ, 62.7 at slow, 54.2 at ff 1.32 V 85 C, against 74), the boost's
+turn-on against the plain slew, the detector threshold's stack under mismatch, and the amplifier's
+noise against kT/C (section 7.4).
 
 7.3 Model
 ---------
 
 Table 7 gives the model's parameters, taken at each corner by the model bench from its own
-transistor runs on the extracted ota (CI run of b889f96). delta is the larger difference of the
+transistor runs on the extracted ota (release run of 34e6076). delta is the larger difference of the
 model's and the transistors' end-of-phase errors at −FS and +FS, in % of 1.2 V (row
 model_agreement, ≤ 0.05 %). envelope is 20 log10 of the model's settling envelope over the
 transistors', the largest error from 15 ns into φ2 to its end, for the falling and the rising
@@ -303,40 +301,41 @@ step (row model_envelope, within ±12 dB).
      - delta (%)
      - envelope (dB)
    * - typ
-     - 68.5
-     - 41.6, 98.4
-     - 52.4, 202
-     - 3.8
-     - −0.021
-     - 0.0049
-     - −4.4, −5.9
+     - 65.7
+     - 37.6, 67.8
+     - 60.9, 198
+     - 3.5
+     - −0.004
+     - 0.0286
+     - +15.8, +15.4
    * - slow
-     - 61.9
-     - 30.4, 73.1
-     - 43.6, 119
-     - 5.8
-     - −0.005
-     - 0.0161
-     - −3.2, −3.5
+     - 62.7
+     - 28.8, 54.3
+     - 51.6, 159
+     - 4.7
+     - −0.003
+     - 0.0432
+     - +13.1, +13.1
    * - slow_cold
-     - 65.3
-     - 37.7, 89.7
-     - 43.0, 112
-     - 5.0
-     - −0.045
-     - 0.0163
-     - +8.4, +7.6
+     - 67.1
+     - 35.9, 65.0
+     - 49.2, 151
+     - 3.9
+     - −0.003
+     - 0.0324
+     - +6.5, +6.5
    * - fast
-     - 73.0
-     - 55.8, 131
-     - 63.4, 266
-     - 2.8
-     - −0.024
-     - 0.0027
-     - −7.6, −2.3
+     - 67.3
+     - 48.8, 83.1
+     - 71.6, 233
+     - 2.5
+     - −0.004
+     - 0.0176
+     - +21.1, +19.7
 
-The model has no static nonlinearity: it reads the static error low by up to 0.016 % at slow and
-slow_cold, where the transistors lose gain at the ends of the swing. Its release level is its own
+The model has no static nonlinearity: its end-of-phase error differs from the transistors' by up
+to 0.043 % at slow, where the transistors lose gain at the ends of the swing. The envelope row is missed at typ, slow
+and fast (doc/notes/model.md, section 8). Its release level is its own
 error, in a run whose boost is never released, at the instant when the transistors' dynamic current
 last falls under 10 % of its peak. Records too long for CI run on
 the model with the parameters of the CI run of 2de6557 (doc/records.md, `make records` on the
@@ -350,40 +349,45 @@ the transistors' SFDR is the sfdr bench's, 73.8 dBc at typ.
 ----------------------------------
 
 ngspice has no periodic noise analysis, so the noise of this clocked stage is an estimate: the
-.noise of the amplifier held in its amplify phase, integrated from 1 kHz to 10 GHz at the output and
-referred to the input by the gain of 2 (bench noise, `make noise`). Table 8 gives it against the
-kT/C noise of the sampling capacitors, sqrt(2kT/C) with C = 1 pF a side.
+.noise of the amplifier held in its amplify phase, integrated from 1 kHz to 10 GHz across the next
+stage's capacitors, less the next stage's own switches, and referred to the input by the gain of 2
+(bench noise, `make noise`). Table 8 gives it with the kT/C noise of the sampling capacitors,
+sqrt(2kT/C) with C = 1 pF a side, and the project row noise_total holds the total at 170 µV rms.
 
 .. list-table:: Table 8. Noise at the input, µV rms (estimate from .noise)
    :header-rows: 1
-   :widths: 20 20 20 20
+   :widths: 20 20 20 20 20
 
    * - Corner
-     - amplifier
+     - amplifier, held
      - kT/C
      - total
+     - amplifier at the pins
    * - typ
-     - 301.9
+     - 112.5
      - 91.0
-     - 315.3
+     - 144.7
+     - 144.3
    * - slow
-     - 324.4
+     - 104.2
      - 99.4
-     - 339.3
+     - 144.1
+     - 154.3
    * - slow_cold
-     - 267.2
+     - 81.5
      - 83.6
-     - 280.0
+     - 116.7
+     - 128.1
    * - fast
-     - 286.5
+     - 125.3
      - 83.6
-     - 298.4
+     - 150.6
+     - 144.1
 
-The amplifier's noise is 3.2 to 3.4 times the kT/C that its budget allows; the fold's top sources
-and sinks give 63 % of it at typ (doc/notes/noise.md). The kit's rhigh makes its thermal noise in
-.noise (0.9994 of kT/C into 1 pF at every corner). Figures from `signoff sim
-signoff/furrow-slew.toml noise --samples 0` on a clean clone of 7d107c6, the ota extracted; CI does
-not run this bench, since no row holds noise.
+The input pair, the fold's sinks and its top sources give about 30 % each at typ
+(doc/notes/noise.md). The kit's rhigh makes its thermal noise in .noise (0.9994 of kT/C into 1 pF
+at every corner). Figures from the `signoff run signoff/furrow-slew.toml --release` on 34e6076, the
+ota extracted.
 
 7.5 Sequencer
 -------------

@@ -38,14 +38,14 @@ Table 1 gives every row of the specification and of the project. The ota is its 
 every analog figure (signoff/furrow-slew.toml gives it its layout key; capacitance extracted, no wire
 resistance); bias, tg, phdrv, the switched-capacitor network and the sequencer are schematic, which
 is why signoff's table calls the rows "met on the schematic". The figures come from the `signoff
-run signoff/furrow-slew.toml` that `.ci/run` made on a clean clone of commit b889f96 (corners typ,
-slow, slow_cold and fast; fixed-seed mismatch where a row says so); its table is
+run signoff/furrow-slew.toml --release` made on commit 34e6076, the second round of the amplifier
+(corners typ, slow, slow_cold and fast; fixed-seed mismatch where a row says so); its table is
 build/signoff/furrow-slew/spec/table.md. "Worst" is over the corners and samples the row holds, and
-"Range" spans them. The model rows compare the model with the transistors; the seq_* rows are the
-sequencer's logic and flow, which no analog corner bears on. Rows marked pending stand in
-signoff/pending with their figures, as do four budgets of the architecture with no row (A0, the
-boost's turn-on, the detector threshold's stack and noise), the blocks not drawn yet and the rows
-of the amplifier's next round.
+"Range" spans them (for a 3σ row, the mean less and plus three sigma). The model rows compare the
+model with the transistors; the seq_* rows are the sequencer's logic and flow, which no analog
+corner bears on. Rows marked pending stand in signoff/pending with their figures, as do four
+budgets of the architecture with no row (A0, the boost's turn-on, the detector threshold's stack
+and noise), the blocks not drawn yet, the crossings and the CI time.
 
 The loop rows read each margin from the loop gain's continuous phase, against the negative-feedback
 branch of its phase at 1 kHz, so a loop past −180° prints a negative margin and a loop of the wrong
@@ -53,67 +53,72 @@ sign prints about −180° (doc/notes/loop-margin.md). A wake sample is correct 
 0.1 % of 1.2 V of the same sample of a settled run of the same stage, in the same deck, and within
 0.25 % of twice its input (doc/notes/benches-cosim.md).
 
-Table 1. Rows of the specification and the project, CI run of b889f96.
+Table 1. Rows of the specification and the project, release run of 34e6076.
 
 | Row (limit) | Bench | Range | Worst (where) | Status |
 |---|---|---|---|---|
-| transfer_typ: gain-of-two error (≤ 0.25 %) | transfer | 0.05232…0.05232% | 0.05232% (typ) | met |
-| transfer (≤ 0.25 %) | transfer | 0.03882…0.1106% | 0.1106% (slow) | met |
-| settling: error at the end of φ2 (≤ 0.1 %) | settle | 0.008025…0.009683% | 0.009683% (slow) | met |
-| wake: nine start states (≤ 1000 ns) | wake | 682.4…807.4ns | 807.4ns (typ start=3) | met |
-| pm_diff (≥ 55°) | loop | 72.30…73.92° | 72.30° (slow) | met |
-| pm_cm1 (≥ 50°) | loop | 78.38…96.31° | 78.38° (fast) | met |
-| pm_cm2 (≥ 50°) | loop | 53.40…73.85° | 53.40° (fast) | met |
-| boost_iq (≤ 5 %) | idle | 3.412…4.374% | 4.374% (fast) | met |
-| sfdr, typ (≥ 62 dBc) | sfdr | 73.83…73.83 dBc | 73.83 dBc (typ) | met |
-| pd_current, fast 85 C (≤ 2 µA) | pd | 0.6129…0.6129 µA | 0.6129 µA (fast temp=85) | met |
-| active_power, typ (≤ 2.6 mW) | transfer | 0.7990…0.7990 mW | 0.7990 mW (typ) | met |
+| transfer_typ: gain-of-two error (≤ 0.25 %) | transfer | 0.06446…0.06446% | 0.06446% (typ) | met |
+| transfer (≤ 0.25 %) | transfer | 0.04194…0.0945% | 0.0945% (slow) | met |
+| settling: error at the end of φ2 (≤ 0.1 %) | settle | 0.006875…0.007742% | 0.007742% (fast) | met |
+| wake: nine start states (≤ 1000 ns) | wake | 682.4…1057 ns | 1057 ns (slow_cold start=3) | **missed**, pending |
+| pm_diff (≥ 55°) | loop | 73.33…74.23° | 73.33° (fast) | met |
+| pm_cm1 (≥ 50°) | loop | 96.63…106° | 96.63° (fast) | met |
+| pm_cm2 (≥ 50°) | loop | 60.9…92.36° | 60.9° (fast) | met |
+| boost_iq (≤ 5 %) | idle | 1.639…1.943% | 1.943% (slow) | met |
+| sfdr, typ (≥ 62 dBc) | sfdr | 74.05…74.05 dBc | 74.05 dBc (typ) | met |
+| pd_current, fast 85 C (≤ 2 µA) | pd | 0.6743…0.6743 µA | 0.6743 µA (fast temp=85) | met |
+| active_power, typ (≤ 2.6 mW) | transfer | 1.391…1.391 mW | 1.391 mW (typ) | met |
 | single_state (= 1) | returnmap | 1…1 | 1 (typ) | met |
-| offset_sigma, stretch (≤ 3 mV) | offset | 4.984…4.984 mV | 4.984 mV (typ, sigma of 30 samples) | **missed** (stretch) |
-| sfdr_corners, stretch (≥ 62 dBc) | sfdr | 58.46…82.81 dBc | 58.46 dBc (slow_cold) | **missed** (stretch) |
-| boost_ratio_p, project (≥ 2.5) | settle | 2.497…3.319 | 2.497 (slow) | **missed**, pending |
-| boost_ratio_n, project (≥ 2.5) | settle | 2.357…4.320 | 2.357 (slow_cold) | **missed**, pending |
-| boost_off, project (≤ 20 ns) | settle | 11.19…15.02ns | 15.02ns (slow) | met |
-| pm_diff_boost, project (≥ 55°) | loop | 51.30…57.79° | 51.30° (fast) | **missed**, pending |
-| pm_cm1_boost, project (≥ 50°) | loop | 78.87…95.42° | 78.87° (fast) | met |
-| pm_cm2_boost, project (≥ 50°) | loop | 53.94…73.97° | 53.94° (fast) | met |
-| pm_diff_boost_hot, project (≥ 55°) | loop | 40.23…41.50° | 40.23° (fast temp=85 vdd=1.32) | **missed**, pending |
-| boost_iq_mismatch, 20 samples (≤ 5 %) | idle | 2.970…4.334% | 4.334% (typ sample 6) | met |
-| settling_mismatch, 8 samples (≤ 0.1 %) | settle | 0.003917…0.01414% | 0.01414% (fast sample 2) | met |
-| boost_ratio_p_mismatch, 8 samples (≥ 2.5) | settle | 2.679…3.669 | 2.679 (typ sample 5) | met |
-| boost_ratio_n_mismatch, 8 samples (≥ 2.5) | settle | 3.027…4.406 | 3.027 (typ sample 5) | met |
-| boost_off_mismatch, 8 samples (≤ 20 ns) | settle | 10.86…13.66ns | 13.66ns (typ sample 5) | met |
-| pm_diff_mismatch, 8 samples (≥ 55°) | loop | 72.63…75.60° | 72.63° (fast sample 6) | met |
-| pm_cm1_mismatch, 8 samples (≥ 50°) | loop | 73.54…84.07° | 73.54° (fast sample 3) | met |
-| pm_cm2_mismatch, 8 samples (≥ 50°) | loop | 50.77…69.58° | 50.77° (fast sample 3) | met |
-| model_agreement: model against transistors (≤ 0.05 %) | model | 0.002674…0.01630% | 0.01630% (slow_cold) | met |
-| model_envelope, project: settling envelope, model against transistors (≤ 12 dB) | model | 3.511…8.363 dB | 8.363 dB (slow_cold) | met |
-| seq_bench: failures (= 0) | seqtb | 0 | 0 | met |
-| seq_reset: unknown outputs (= 0) | seqtb | 0 | 0 | met |
-| seq_setup_slack, slow and fast, 5 % derate (≥ 0 ns) | flow | 9.182 ns | 9.182 ns | met |
-| seq_hold_slack, slow and fast, 5 % derate (≥ 0 ns) | flow | 0.1069 ns | 0.1069 ns | met |
-| seq_route: violations (= 0) | flow | 0 | 0 | met |
+| model_agreement: model against transistors (≤ 0.05 %) | model | 0.01759…0.04318% | 0.04318% (slow) | met |
+| seq_bench: failures (= 0) | seqtb | 0…0 | 0 (typ) | met |
+| seq_reset: unknown outputs (= 0) | seqtb | 0…0 | 0 (typ) | met |
+| seq_setup_slack, slow and fast, 5 % derate (≥ 0 ns) | flow | 9.182…9.182 ns | 9.182 ns (typ) | met |
+| seq_hold_slack, slow and fast, 5 % derate (≥ 0 ns) | flow | 0.1069…0.1069 ns | 0.1069 ns (typ) | met |
+| seq_route: violations (= 0) | flow | 0…0 | 0 (typ) | met |
+| offset_sigma, stretch (≤ 3 mV) | offset | 1.683…1.683 mV | 1.683 mV (typ, sigma of 30 samples) | met |
+| sfdr_corners, stretch (≥ 62 dBc) | sfdr | 58.33…83.48 dBc | 58.33 dBc (slow_cold) | **missed** (stretch) |
+| boost_ratio_p, project (≥ 2.5) | settle | 3.066…3.27 | 3.066 (slow) | met |
+| boost_ratio_n, project (≥ 2.5) | settle | 3.035…3.148 | 3.035 (slow) | met |
+| boost_off, project (≤ 20 ns) | settle | 14.46…18.04 ns | 18.04 ns (slow) | met |
+| pm_diff_boost, project (≥ 55°) | loop | 61.8…63.26° | 61.8° (slow) | met |
+| pm_cm1_boost, project (≥ 50°) | loop | 94.99…105.4° | 94.99° (fast) | met |
+| pm_cm2_boost, project (≥ 50°) | loop | 62.02…96.48° | 62.02° (fast) | met |
+| pm_diff_boost_hot, project (≥ 55°) | loop | 57.45…59.92° | 57.45° (fast temp=85 vdd=1.32) | met |
+| o1cs_err_low, project (≥ -1 mV) | settle | -0.4011…0.8816 mV | -0.4011 mV (slow_cold) | met |
+| o1cs_err_high, project (≤ 1 mV) | settle | -0.4011…0.8816 mV | 0.8816 mV (fast) | met |
+| rest_dyn, project (≤ 1%) | idle | 1.379e-06…0.0009391% | 0.0009391% (slow) | met |
+| rest_dyn_mismatch, project, 20 samples (≤ 1%) | idle | 0.0004892…0.0009962% | 0.0009962% (typ sample 7) | met |
+| det_rest_margin_3sigma, project, 20 samples (≥ 0 mV) | idle | -2.803…12.99 mV | -2.803 mV (typ, 3sigma of 20 samples) | **missed**, pending |
+| det_slew_margin_3sigma, project, 8 samples (≥ 0 mV) | settle | 54.84…108.6 mV | 54.84 mV (fast, 3sigma of 8 samples) | met |
+| pm_cm2_3sigma, project, 8 samples (≥ 50°) | loop | 48.06…75.22° | 48.06° (fast, 3sigma of 8 samples) | **missed**, pending |
+| noise_total, project (≤ 170 µV) | noise | 116.7…150.6 µV | 150.6 µV (fast) | met |
+| model_envelope, project: settling envelope, model against transistors (≤ 12 dB) | model | 6.545…21.1 dB | 21.1 dB (fast) | **missed**, pending |
+| boost_iq_mismatch, 20 samples (≤ 5 %) | idle | 1.705…2.574% | 2.574% (typ sample 7) | met |
+| settling_mismatch, 8 samples (≤ 0.1 %) | settle | 0.003425…0.01246% | 0.01246% (fast sample 4) | met |
+| boost_ratio_p_mismatch, 8 samples (≥ 2.5) | settle | 2.813…3.46 | 2.813 (typ sample 5) | met |
+| boost_ratio_n_mismatch, 8 samples (≥ 2.5) | settle | 2.899…3.253 | 2.899 (fast sample 6) | met |
+| boost_off_mismatch, 8 samples (≤ 20 ns) | settle | 14.43…18.28 ns | 18.28 ns (typ sample 7) | met |
+| pm_diff_mismatch, 8 samples (≥ 55°) | loop | 70.46…75.87° | 70.46° (fast sample 3) | met |
+| pm_cm1_mismatch, 8 samples (≥ 50°) | loop | 94.87…100.3° | 94.87° (fast sample 8) | met |
+| pm_cm2_mismatch, 8 samples (≥ 50°) | loop | 54.78…68.11° | 54.78° (fast sample 3) | met |
 
-The drawn core's own configuration, signoff/ota.toml, ended SIGNOFF PASS in the same CI run: drc no
-violation in the kit's KLayout decks (density not run, antenna rules not run), lvs 102 devices and
-21 ports match, pex 1275 fF of wiring, settling at the four corners (worst 0.00968 % at slow), and
-the planted layout fault (tests/faults/cap_plates_swapped.patch) caught by lvs.
+The drawn core's own configuration, signoff/ota.toml, is run with `--release` on the same commit
+(section 3 gives the verdicts). Its planted layout fault (tests/faults/cap_plates_swapped.patch) is
+caught by lvs.
 
-Other figures from the same run (typ unless named): settle boost on 3.8 ns into φ2 (5.8 at slow,
-2.8 at fast), o1cs 9.0 mV under the o1 common mode at the φ2 start (7.6 to 10.3 mV over the
-corners; 0.5 mV on the schematic), settling error 0.0089 %. The extracted wiring of the main nets
-(pex of signoff/ota.toml on the drawing of a331c56): o1p 91 fF, o1n 108 fF, o1cs 46 fF, xp 21 fF,
-xn 29 fF, det 16 fF, vsw 38 fF; what it cost and how it was kept down is in
-doc/notes/layout-wiring.md. Of the datasheet's curves, the loop gains and the wake come from the
-same CI run at typ, the boost's slew from a settle run at typ on the working tree after b889f96,
-and the spectrum and the return maps from `make plots` on a clean clone of d299c28; the ota is
-extracted in each. `make crossings` on 6cbfd1a measured all 60 runs at the six crossings of the
-specification's ranges on the extracted core: the boost ratio and the boosted differential margin
-miss their rows at ss 1.08 V 85 C with best-case passives and the latter at both fast and hot
-crossings, and the transfer error sits at 0.240 % at ff 1.08 V 85 C (signoff/pending: crossings;
-doc/notes/crossings.md, section 4).
+Other figures from the same run (typ unless named): settle boost on 3.4 ns into φ2 (4.7 at slow,
+2.5 at fast), o1cs within 0.9 mV of the o1 common mode at the φ2 start at every corner, the
+detector 5.8 mV from its trip at rest (idle), the boost's peak current at zero input 0.0005 % of
+the tail, settling error 0.0077 % at worst, active power 1.39 mW, untrimmed offset sigma 1.68 mV.
+The drawn core's paired nets are within 2 % of each other (`make layout`'s table,
+doc/notes/layout-wiring.md). The datasheet's curves (loop gains, wake, boost slew, spectrum, return
+maps) are still those of the first round and have not been redrawn for the second. `make crossings`
+has not been run on the second round; on 6cbfd1a (first round) the boost ratio and the boosted
+differential margin missed their rows at ss 1.08 V 85 C with best-case passives and the transfer
+error sat at 0.240 % at ff 1.08 V 85 C (signoff/pending: crossings; doc/notes/crossings.md,
+section 4).
 
-CI time: 1955 s (33 minutes) on 8 cores for the whole of .ci/run on a clean clone of b889f96, with
+CI time of the first round: 1955 s (33 minutes) on 8 cores for the whole of .ci/run on a clean clone of b889f96, with
 11456 s of bench run time over both configurations (wake 4205 s, sfdr 2012 s, settle 1986 s and
 361 s, transfer 848 s, idle 750 s, loop 504 s, model 416 s) and 394 s for the five planted faults
 of furrow-slew, all caught. The same run on a clean clone of 4045466, whose benches differ only in
@@ -215,13 +220,25 @@ with 9 failures.
 
 ngspice has no periodic noise analysis, so the noise of this clocked stage is an estimate: the
 .noise of the amplifier held in its amplify phase (bench noise, `make noise`), integrated from
-1 kHz to 10 GHz at the output and referred to the input by the gain of 2. At typ on the extracted
-ota it is 301.9 µV rms against 91.0 µV of kT/C (sqrt(2kT/C), C = 1 pF a side), 315.3 µV in all;
-267 to 324 µV over the four corners (`signoff sim signoff/furrow-slew.toml noise --samples 0` on a
-clean clone of 7d107c6; CI does not run the bench, since no row holds noise): 3.2 to 3.4 times the
-budget that allows the amplifier no more than kT/C, which stands in signoff/pending
-(budget_noise). The fold's top sources and sinks give 63 % of it (doc/notes/noise.md). The kit's
-rhigh makes its thermal noise in .noise (0.9994 of kT/C into 1 pF).
+1 kHz to 10 GHz and referred to the input by the gain of 2. The figure that the row holds is the
+noise across the next stage's capacitors, less the next stage's own switches (scripts/noise_held.py),
+with the kT/C of the sampling capacitors (sqrt(2kT/C), C = 1 pF a side) added. Table 2 gives it on
+the extracted ota from the `signoff run --release` on 34e6076.
+
+Table 2. Noise at the input, µV rms (estimate from .noise).
+
+| Corner | Amplifier, held | kT/C | Total (row noise_total, ≤ 170) | Amplifier at the ota's pins |
+|---|---|---|---|---|
+| typ | 112.5 | 91.0 | 144.7 | 144.3 |
+| slow | 104.2 | 99.4 | 144.1 | 154.3 |
+| slow_cold | 81.5 | 83.6 | 116.7 | 128.1 |
+| fast | 125.3 | 83.6 | 150.6 | 144.1 |
+
+The first round held 195 to 261 µV at the same point (275.6 µV with kT/C at typ). The second round
+takes it from a Cc four times larger at the same crossover and a fold at lower gm/I
+(doc/notes/noise.md). The amplifier alone still exceeds the kT/C that the architecture's budget
+allows it (budget_noise in signoff/pending). The kit's rhigh makes its thermal noise in .noise
+(0.9994 of kT/C into 1 pF).
 
 ## 6 Layout
 

@@ -201,3 +201,27 @@ the change does not touch, takes most of the rest (100 s at typ, 26 s at slow_co
 |---|---|---|---|
 | typ | 181.7 / 160.7 | 79.0 / 54.1 | 15721 / 8510 |
 | slow_cold | 110.6 / 84.9 | 81.9 / 55.9 | 15560 / 8291 |
+
+## 8 Envelope of the second-round stage
+
+The second-round stage (34e6076) misses the envelope row at three corners: 21.1 dB at fast,
+15.8 dB at typ and 13.1 dB at slow against 12 dB, with 6.5 dB at slow_cold (`signoff run
+--release` on 34e6076). The end-of-phase agreement holds (0.018 to 0.043 %). Table 5 gives the
+typ run's two waveforms of the rising step in period 3 (model bench, extracted ota), as output
+difference in V against time into phase 2; both settle to about 0.599 V.
+
+| Time into phase 2 | Transistors | Model |
+|---|---|---|
+| 6.3 ns | 0.248 | 0.328 |
+| 8.3 ns | 0.519 | 0.484 |
+| 10.3 ns | 0.597 | 0.550 |
+| 12.3 ns | 0.603 | 0.578 |
+| 15.0 ns | 0.601 | 0.590 |
+| 16.3 ns | 0.600 | 0.593 |
+
+The transistors slew faster once the boost is on, overshoot by about 4 mV near 12 ns and are within
+1.6 mV of their final value from 15 ns on. The model has no overshoot: its boost ends at its e_th
+(13.8 mV at typ, the model's own error at the transistors' release instant), and from there it
+settles with the plain loop's time constant (4.2 ns at 37.6 MHz), which leaves 9.2 mV at 15 ns. A
+model that carries the boosted loop's second-order response, or releases on the transistors' own
+error, is the next step; the row stands in signoff/pending until then.
