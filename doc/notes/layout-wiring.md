@@ -85,8 +85,8 @@ The extracted wiring of a pair differed by up to 34 % in the drawing of 36e01e0 
 xn 29.4 fF, o1p 90.7 against o1n 108.3). The rows were mirrored by name only: each spine was placed
 one net at a time, a device's lanes lay in the same order on both sides, and CMFB1, the equaliser
 and the o1cs devices were not mirrored at all. The detector's shared nodes saw the two halves
-unequally too (det 0.56 fF from o1p against 3.06 fF from o1n), and the eq and eqb wiring left o1cs
-7.6 to 10.3 mV under the o1 common mode.
+unequally too (det 0.56 fF from o1p against 3.06 fF from o1n), and o1cs sat 7.6 to 10.3 mV under
+the o1 common mode at the start of the amplify phase.
 
 The script now draws the pairs as mirror images:
 
@@ -157,8 +157,8 @@ deleted:
   alone gave 4.03 from 2.63. The gain stage and its inverter now sit on one side (detb 9.4 fF, det
   9.1 fF).
 
-Without the 7.6 to 10.3 mV that the old wiring put between o1cs and the o1 common mode, the detector
-trips at its designed threshold, so it trips later than the old drawing's did for the same wiring.
+Without the 7.6 to 10.3 mV that the old drawing held o1cs under the o1 common mode, the detector
+trips at its designed threshold, later than the old drawing's did for the same wiring.
 
 ### 5.2 The stage before and after
 
@@ -182,6 +182,24 @@ schematic).
 pm_cm2 gained from cmx and c2s, the nets its loop is most sensitive to: in the loop run at fast on
 the working tree after 36e01e0, removing the wiring of cmx (11.5 fF, with senp and senn) gave 5.6 deg
 more and that of c2s (20.3 fF) 6.2 deg more. XRcp and XRcn now meet at the centre line either side
-of C3 (cmx 6.9 fF), and XMD2 sits beside the input pair (c2s 20.4 fF).
-The core grew from 100.6 × 225.9 to 106.0 × 234.2 µm: the supplies climb both edges, and the
-shields take room in the channels.
+of C3 (cmx 6.9 fF), and XMD2 sits beside the input pair (c2s 20.4 fF). The core grew from
+100.6 × 225.9 to 106.0 × 234.2 µm: the supplies climb both edges, and the shields take room in the
+channels.
+
+### 5.3 Rows under mismatch
+
+Under mismatch the mirrored drawing misses rows that the drawing before met. `signoff sim` of
+settle with `--samples 8` at typ and fast on 802b5c4 gave boost_ratio_p down to 1.00 (fast sample 8,
+where the boost turns on at 13.2 ns, after the slew), 7 of the 16 samples under 2.5, and
+boost_off 20.96 ns in the same sample; the CI run of b889f96 on the drawing before gave 2.68 at
+worst. The loop's and idle's rows under mismatch stay met (pm_cm2 53.4 deg at worst at fast,
+boost_pct 3.50 % at worst of 20 samples at typ).
+
+The drawing before held o1cs 7.6 to 10.3 mV under the o1 common mode, which lowered the detector's
+threshold for every sample. The same deck of fast sample 8 run again with XM29's gate 9 mV under
+o1cs gave a ratio of 3.57, while in typ sample 1 (1.80) the same offset tripped the detector at
+rest (det2 at 0.2 mV at the end), so the boost never fired in the step. The window between a late
+trip and a trip at rest is narrower than the threshold's spread (review R15), and the offset only
+moved it. On the first-round schematic these rows stood in signoff/pending. The second-round stage
+on the same drawing script (34e6076) meets them: boost ratios 2.81 to 3.46 and boost_off at most
+18.3 ns over the 8 samples at typ and fast (`signoff run --release` on 34e6076).
