@@ -454,9 +454,7 @@ extracted wiring within 1.5 % (`make layout` on 802b5c4).
 ==========
 
 `signoff run signoff/furrow-slew.toml --release` holds the release bars, with nothing allowed
-open. On the working tree after 844bebf it ended SIGNOFF FAIL. Its spec check failed on the four
-rows that signoff/pending holds (boost_ratio_p, boost_ratio_n, pm_diff_boost and pm_diff_boost_hot;
-every other row passed), and one fault's build failed on a clash of two KLayout runs that the
-Makefile has since mended (doc/notes/layout-script.md); these rows are what stands between the
-project and a release. `signoff run signoff/ota.toml --release` on the same tree ended SIGNOFF
-PASS.
+open. On commit 34e6076 it ended SIGNOFF FAIL: its spec check failed on the wake row at slow_cold,
+model_envelope, det_rest_margin_3sigma and pm_cm2_3sigma, and its faults check on cc_half_model,
+whose row misses without the fault (section 7.2). `signoff run signoff/ota.toml --release` on the
+same commit ended SIGNOFF PASS.

@@ -138,12 +138,13 @@ at the typical, slow, slow_cold and fast corners, holds each figure to the locke
 (signoff/ota.toml) and plants the faults listed in both configurations. Its last line is the
 verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is
 in signoff/pending. `signoff run signoff/furrow-slew.toml --release` holds the release bars with
-nothing allowed open: on the working tree after 844bebf it ended SIGNOFF FAIL. Its spec check
-failed on the four rows that signoff/pending holds (boost_ratio_p, boost_ratio_n, pm_diff_boost and pm_diff_boost_hot;
-every other row passed), and one fault's build failed on a clash of two KLayout runs that the
-Makefile has since mended (doc/notes/layout-script.md); these rows are what stands between the
-project and a release. `signoff run signoff/ota.toml --release` on the same tree ended SIGNOFF
-PASS.
+nothing allowed open: on commit 34e6076 (the second round of the amplifier; later commits change
+documents and signoff/pending only) it ended **SIGNOFF FAIL**. Its spec check failed on the wake row
+at slow_cold, model_envelope, det_rest_margin_3sigma and pm_cm2_3sigma (38 of 46 items passed), and
+its faults check on cc_half_model, which cannot catch while model_envelope misses without it (4 of 5
+faults caught); all of them stand in signoff/pending and are what stands between the project and a
+release. `signoff run signoff/ota.toml --release` on the same commit ended **SIGNOFF PASS** (drc,
+lvs, pex, settling at the four corners, its layout fault caught).
 
 Two commands do all set-up on a fresh machine of this kind (IHP SG13G2 kit in $PDK_ROOT, ngspice 45,
 Icarus Verilog 13, OpenROAD and its flow scripts, Python 3 with pip):
