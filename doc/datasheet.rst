@@ -19,7 +19,8 @@ fully-differential operational amplifier" (Chapters 2 to 4) with slew-rate enhan
 transient feedback in its loop-breaking form: a detector on the first-stage outputs switches
 dynamic tail and cascode sources through a DC-blocking capacitor Cb, so that the boost loop is open
 at DC and the amplifier has one operating state. A SystemVerilog sequencer, wake_seq, powers the
-stage down when en is low and wakes it to a correct output within 1 µs.
+stage down when en is low and wakes it to a correct output within 1 µs at every corner but
+slow_cold, where the wake row fails (section 7.2).
 
 Every block is hand-written transistors. The amplifier core (ota) is drawn from the kit's PCells
 and every figure below on the analog blocks simulates its extracted netlist (capacitance only);
@@ -140,7 +141,8 @@ Table 2 lists the pins of wake_seq, the sequencer (rtl/wake_seq.sv, about 32 cel
 4 Operating conditions
 ======================
 
-Table 3 gives the conditions under which every figure of section 7 holds.
+Table 3 gives the conditions of the figures of section 7; section 7.2 names the rows that fail
+inside them.
 
 .. list-table:: Table 3. Operating conditions
    :header-rows: 1
@@ -242,7 +244,9 @@ of b889f96, extracted ota).
 -------------
 
 Table 6 gives every row of the specification and of the project, from the release run of 34e6076
-(`signoff run signoff/furrow-slew.toml --release`). Typical is the row's worst
+(`signoff run signoff/furrow-slew.toml --release`). The transfer rows are measured on a staircase
+input (−FS to +FS in half-scale steps, two samples each); a full-scale sample that follows one of
+the other sign shows a larger error. Typical is the row's worst
 figure at the typ corner (over its samples or start states), Worst is over every corner and sample
 that the row holds. The source says what was simulated: the analog rows use the extracted ota with
 bias, tg, phdrv and the switched-capacitor network as schematics (signoff's own table calls them
@@ -257,7 +261,8 @@ phase at 1 kHz, so an unstable loop prints a negative margin.
 ----------------
 
 One locked row, three project rows and one stretch row are missed in the release run of 34e6076,
-and stand in signoff/pending with their figures:
+and the transfer row fails at a crossing outside its corners. All but the stretch row stand in
+signoff/pending, the transfer case under crossings:
 
 - wake, 1057.4 ns at slow_cold (starts 3 to 5) against 1000 ns: two samples after the enable lie
   0.15 % of 1.2 V from the settled run while the bias and the CM loops settle at the second round's
@@ -270,9 +275,14 @@ and stand in signoff/pending with their figures:
   at most 0.001 %).
 - pm_cm2_3sigma, 48.1° against 50° over 8 samples at fast (least sample 54.8°).
 - sfdr_corners, 58.3 dBc at slow_cold against 62 dBc: a stretch row, which gates nothing.
+- transfer, at ff 85 C with best-case passives, at 1.08 V and 1.32 V: fails for full-scale
+  samples of alternating sign. A0 is 54 to 55 dB there (budget_a0), and the held output's residue
+  of the previous sample adds to the static error. The transfer bench's staircase never takes that
+  step.
 
-Outside CI, the crossings have not been run on the second round (signoff/pending: crossings), and
-the output-stage common-mode loop's gain at slow_cold was last measured on the first round
+Outside CI, `make crossings` has not been run on the second round, and its transfer run takes the
+staircase only; at ff 85 C the transfer row fails as above (signoff/pending: crossings). The
+output-stage common-mode loop's gain at slow_cold was last measured on the first round
 (signoff/pending: cm2_gain_slow_cold). Four budgets of the architecture are missed with no row
 behind them: A0 (65.7 dB at typ, 62.7 at slow, 54.2 at ff 1.32 V 85 C, against 74), the boost's
 turn-on against the plain slew, the detector threshold's stack under mismatch, and the amplifier's

@@ -222,7 +222,9 @@ the drawing.
      - The steering pair at 0.5 µm lifts the boosted margin at ff 1.32 V 85 C from 51.8° to 57.5°
        on the extracted core (loop, working tree of 34e6076). A0 is not raised: the second round's
        sinks run at four times the current density (A0 54 to 55 dB at ff 85 C, budget_a0). The
-       crossings are not run on the second round yet (crossings in signoff/pending)
+       crossings are not run on the second round yet; at ff 85 C the transfer row fails for
+       full-scale samples of alternating sign, a step the staircase of the transfer bench never
+       takes (crossings in signoff/pending)
      - row pm_diff_boost_hot; `make crossings`
    * - R29
      - The fold cannot shed its current into the boost, so dynamic sinks do not buy noise

@@ -3,13 +3,14 @@
 A fully-differential switched-capacitor gain-of-two stage on IHP SG13G2 (sg13_lv devices, cap_cmim,
 rhigh) at 1.2 V (1.08 to 1.32 V, −20 to 85 C): the sample-and-amplify front of a link-monitor
 converter. It settles to 0.1 % of a 1.2 V differential step inside one amplify phase at 8 MS/s,
-powers down whenever en is low and wakes through its sequencer to a correct output within 1 µs. Its
-amplifier is the two-stage folded-cascode class-AB design of "Slew-rate enhancement and trojan state
-avoiding for fully-differential operational amplifier" (Chapters 2 to 4), with slew-rate
-enhancement by excess transient feedback in its loop-breaking form: a DC-blocking capacitor Cb
-between the slewing detector and the dynamic sources' switch node vsw keeps the boost loop open at
-DC. Every block is hand-written transistors; the amplifier core is drawn by script from the kit's
-PCells and every analog figure simulates its extracted netlist. The datasheet is doc/datasheet.rst.
+powers down whenever en is low and wakes through its sequencer to a correct output within 1 µs at
+every corner but slow_cold, where the wake row fails (section 2). Its amplifier is the two-stage
+folded-cascode class-AB design of "Slew-rate enhancement and trojan state avoiding for
+fully-differential operational amplifier" (Chapters 2 to 4), with slew-rate enhancement by excess
+transient feedback in its loop-breaking form: a DC-blocking capacitor Cb between the slewing
+detector and the dynamic sources' switch node vsw keeps the boost loop open at DC. Every block is
+hand-written transistors; the amplifier core is drawn by script from the kit's PCells and every
+analog figure simulates its extracted netlist. The datasheet is doc/datasheet.rst.
 
 ## 1 Block diagram
 
@@ -34,7 +35,9 @@ vsw xp xn det.
 
 ## 2 Results
 
-Table 1 gives every row of the specification and of the project. The ota is its extracted layout in
+Table 1 gives every row of the specification and of the project. The transfer rows are measured on
+a staircase input (−FS to +FS in half-scale steps, two samples each); a full-scale sample that
+follows one of the other sign shows a larger error. The ota is its extracted layout in
 every analog figure (signoff/furrow-slew.toml gives it its layout key; capacitance extracted, no wire
 resistance); bias, tg, phdrv, the switched-capacitor network and the sequencer are schematic, which
 is why signoff's table calls the rows "met on the schematic". The figures come from the `signoff
@@ -112,11 +115,13 @@ detector 5.8 mV from its trip at rest (idle), the boost's peak current at zero i
 the tail, settling error 0.0077 % at worst, active power 1.39 mW, untrimmed offset sigma 1.68 mV.
 The drawn core's paired nets are within 2 % of each other (`make layout`'s table,
 doc/notes/layout-wiring.md). The datasheet's curves (loop gains, wake, boost slew, spectrum, return
-maps) are still those of the first round and have not been redrawn for the second. `make crossings`
-has not been run on the second round; on 6cbfd1a (first round) the boost ratio and the boosted
-differential margin missed their rows at ss 1.08 V 85 C with best-case passives and the transfer
-error sat at 0.240 % at ff 1.08 V 85 C (signoff/pending: crossings; doc/notes/crossings.md,
-section 4).
+maps) are still those of the first round and have not been redrawn for the second. At ff 85 C,
+at 1.08 V and 1.32 V, the transfer row fails for full-scale samples of alternating sign: A0 is 54
+to 55 dB there (budget_a0), and the held output's residue of the previous sample adds to the static
+error. `make crossings` has not been run on the second round, and its transfer run, like the
+transfer bench, takes the staircase only; on 6cbfd1a (first round) the boost ratio and the boosted
+differential margin missed their rows at ss 1.08 V 85 C with best-case passives (signoff/pending:
+crossings; doc/notes/crossings.md, section 4).
 
 CI time of the first round: 1955 s (33 minutes) on 8 cores for the whole of .ci/run on a clean clone of b889f96, with
 11456 s of bench run time over both configurations (wake 4205 s, sfdr 2012 s, settle 1986 s and

@@ -83,9 +83,11 @@ A0 is 66 dB at typ, 63 at slow, 67 at slow_cold and 67 at fast, and 54 to 55 dB 
 74 dB. The second round's sinks run at four times the current density of the first round's, so
 their output resistance is lower; the first round had 69, 63, 65 and 73 dB. The cost is a static
 gain error of 1/(A0·β), 0.17 % at slow with β = 0.43, which leaves the outputs about 1 mV short of a
-full-scale sample. The transfer rows (0.25 % of 1.2 V) hold it, and the settling row compares
-against the same stage after a long phase, so the static error cancels there. At ff 1.08 V 85 C
-the transfer error came within a tenth of its row in the first round (doc/notes/crossings.md).
+full-scale sample. The transfer rows (0.25 % of 1.2 V) hold it at the four corners; at ff 85 C,
+at 1.08 V and 1.32 V, the transfer row fails for full-scale samples of alternating sign, where the
+held output's residue of the previous sample adds to the static error (signoff/pending:
+crossings). The settling row compares against the same stage after a long phase, so the static
+error cancels there.
 The real-number model carries A0 per corner, because its agreement row compares end-of-phase
 errors at 0.05 % of full scale.
 
