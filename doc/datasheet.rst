@@ -276,9 +276,9 @@ signoff/pending, the transfer case under crossings:
 - pm_cm2_3sigma, 48.1° against 50° over 8 samples at fast (least sample 54.8°).
 - sfdr_corners, 58.3 dBc at slow_cold against 62 dBc: a stretch row, which gates nothing.
 - transfer, at ff 85 C with best-case passives, at 1.08 V and 1.32 V: fails for full-scale
-  samples of alternating sign. A0 is 54 to 55 dB there (budget_a0), and the held output's residue
-  of the previous sample adds to the static error. The transfer bench's staircase never takes that
-  step.
+  samples of alternating sign. A0 is 54 to 55 dB there (bench loop, extracted ota, release run of
+  34e6076; budget_a0), and the held output's residue of the previous sample adds to the static
+  error. The transfer bench's staircase never takes that step.
 
 Outside CI, `make crossings` has not been run on the second round, and its transfer run takes the
 staircase only; at ff 85 C the transfer row fails as above (signoff/pending: crossings). The

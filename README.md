@@ -117,9 +117,10 @@ The drawn core's paired nets are within 2 % of each other (`make layout`'s table
 doc/notes/layout-wiring.md). The datasheet's curves (loop gains, wake, boost slew, spectrum, return
 maps) are still those of the first round and have not been redrawn for the second. At ff 85 C,
 at 1.08 V and 1.32 V, the transfer row fails for full-scale samples of alternating sign: A0 is 54
-to 55 dB there (budget_a0), and the held output's residue of the previous sample adds to the static
-error. `make crossings` has not been run on the second round, and its transfer run, like the
-transfer bench, takes the staircase only; on 6cbfd1a (first round) the boost ratio and the boosted
+to 55 dB there (bench loop, extracted ota, release run of 34e6076; budget_a0), and the held
+output's residue of the previous sample adds to the static error. `make crossings` has not been
+run on the second round, and its transfer run, like the transfer bench, takes the staircase only;
+on 6cbfd1a (first round) the boost ratio and the boosted
 differential margin missed their rows at ss 1.08 V 85 C with best-case passives (signoff/pending:
 crossings; doc/notes/crossings.md, section 4).
 

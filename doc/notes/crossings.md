@@ -113,8 +113,8 @@ What the drawn core and the stricter benches show at the crossings:
 
 Failure: on the second-round stage the transfer row fails at ff 85 C with best-case passives, at
 1.08 V and 1.32 V, for full-scale samples of alternating sign. Cause: A0 is 54 to 55 dB there
-(budget_a0), and the held output carries a small part of the previous output, so a full-scale
-sample after one of the other sign misses twice its input by more than any sample of the transfer
-bench's staircase, which never takes that step; `make crossings` runs the same staircase and was
+(bench loop, extracted ota, release run of 34e6076; budget_a0), and the held output carries a
+small part of the previous output, so a full-scale sample after one of the other sign misses twice
+its input by more than any sample of the transfer bench's staircase, which never takes that step; `make crossings` runs the same staircase and was
 not rerun on the second round. Fix: none yet; the case stands in signoff/pending (crossings) until
 the amplifier's A0 is raised towards its 74 dB budget.
